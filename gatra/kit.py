@@ -113,7 +113,7 @@ def micron(value):
 
 
 _loaded = {}
-_VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[afpnumkKMGT])?")
+_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))([eE][+-]?\d+)?(meg|[afpnumkKMGT])?")
 _SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
           "k": 1e3, "K": 1e3, "meg": 1e6, "M": 1e6, "G": 1e9, "T": 1e12}
 
@@ -182,11 +182,34 @@ def parse_value(text):
 
 
 def to_dbu(text):
-    """dbu from a length string such as "0.5u"."""
+    """dbu from a length string such as "0.5u", held to the 1 nm database grid."""
     value = parse_value(text) / 1e-6 / DBU
     if abs(value - round(value)) > 1e-6:
         raise KitError(f"length {text!r} is off the 1 nm database grid")
     return int(round(value))
+
+
+def size(parameter, text, least=None, rule=None):
+    """dbu from a drawn size such as "0.5u", which must lie on the 5 nm drawing grid and reach least.
+
+    The kit's PCells snap an off-grid size, so the subcircuit would then state a size that is not
+    drawn. An error names the parameter, its value and the rule.
+    """
+    if not isinstance(text, str):
+        raise KitError(f"{parameter}={text!r} must be a string such as '2u'")
+    try:
+        nanometres = parse_value(text) / 1e-9
+    except KitError as error:
+        raise KitError(f"{parameter}={text}: {error}") from None
+    grid = RULES["grid"]
+    if abs(nanometres / grid - round(nanometres / grid)) > 1e-6:
+        raise KitError(f"{parameter}={text} is off the {grid} nm drawing grid (rule grid)")
+    value = int(round(nanometres))
+    if value <= 0:
+        raise KitError(f"{parameter}={text} must be a positive size")
+    if least is not None and value < least:
+        raise KitError(f"{parameter}={text} is under the {length_text(least)} least value of rule {rule}")
+    return value
 
 
 def length_text(dbu):

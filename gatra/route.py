@@ -24,6 +24,9 @@ def wire(tile, metal, start, end, width=None):
         raise kit.KitError(f"{metal} wire of {width} nm is under the {least} nm minimum width")
     if start.x != end.x and start.y != end.y:
         raise kit.KitError(f"wire from {start} to {end} is not straight")
+    grid = R["grid"]
+    if width % (2 * grid) or any(value % grid for value in (start.x, start.y, end.x, end.y)):
+        raise kit.KitError(f"{metal} wire from {start} to {end}, {width} nm wide, would leave the {grid} nm grid")
     half = width // 2
     box = db.Box(min(start.x, end.x) - half, min(start.y, end.y) - half,
                  min(start.x, end.x) - half + abs(end.x - start.x) + 2 * half,

@@ -8,7 +8,13 @@ from gatra import kit
 # GDS keeps only numbered properties, so each record is a "key=value" string under its own attribute number.
 GROUP_ATTRIBUTE = 1  # on an instance: "gatra_group=NAME[,NAME]"
 NAME_ATTRIBUTE = 2  # on an instance: "gatra_name=NAME"
-AXIS_ATTRIBUTE = 3  # on the tile's cell: "gatra_axis=GROUP AXIS POSITION;..." with POSITION in dbu
+AXIS_ATTRIBUTE = 3  # on the tile's cell: "gatra_axis=GROUP AXIS POSITION LAYER;..." with POSITION in dbu
+RING_ATTRIBUTE = 4  # on the cell: "gatra_ring=INSTANCE KIND NET LEFT,BOTTOM,RIGHT,TOP GUARDED,GUARDED;..."
+SHIELD_ATTRIBUTE = 5  # on the cell: "gatra_shield=NET QUIET NET_SEED QUIET_SEED SEGMENT SEGMENT ...;..."
+BULK_ATTRIBUTE = 6  # on a device tile's cell: "gatra_bulk=PORT KIND", its bulk port and ptap (substrate) or ntap (n-well)
+TAP_ATTRIBUTE = 7  # on a tile's cell: "gatra_tap=KIND PORT LEFT,BOTTOM,RIGHT,TOP;...", taps drawn in the tile itself
+NET_ATTRIBUTE = 8  # on an instance: "gatra_net=PORT:NET,PORT:NET", the nets its bulk ports are tied to here
+# A SEED is LAYER:X,Y, a point on the net's metal; a SEGMENT is LAYER:LEFT,BOTTOM,RIGHT,TOP. All in dbu.
 
 
 @dataclasses.dataclass
@@ -31,17 +37,63 @@ class Group:
     members: list  # instance names
     axis: str  # "x", "y" or "point"
     position: object  # dbu: the x of a vertical axis, the y of a horizontal one, a db.Point for "point"
+    layer: str = "GatPoly"  # a member's position is the centroid of its shapes on this layer
 
     def __post_init__(self):
         if self.axis not in ("x", "y", "point"):
             raise kit.KitError(f"group {self.name} has axis {self.axis!r}, not x, y or point")
+        if self.layer not in kit.LAYERS:
+            raise kit.KitError(f"group {self.name} is measured on {self.layer!r}, which is no layer of the kit")
+        if any(character in self.name for character in " ,;="):
+            raise kit.KitError(f"group name {self.name!r} holds a space, comma, semicolon or equals sign")
 
 
 @dataclasses.dataclass
 class Ring:
-    name: str  # the net that it ties
+    name: str  # the ring's instance in the tile that records it
     kind: str  # "ptap" or "ntap"
-    box: db.Box  # outer edge of its diffusion, dbu
+    net: str  # the net that it ties
+    box: db.Box  # outer edge of its diffusion, dbu, in the recording tile's coordinates
+    guarded: list = dataclasses.field(default_factory=list)  # instances inside it
+
+    def __post_init__(self):
+        if self.kind not in ("ptap", "ntap"):
+            raise kit.KitError(f"ring {self.name} has kind {self.kind!r}, not ptap or ntap")
+        _check_words(f"ring {self.name}", [self.name, self.net] + list(self.guarded))
+
+
+@dataclasses.dataclass
+class Shield:
+    net: str
+    quiet: str  # the net of the shield tracks
+    net_seed: tuple  # (layer, db.Point) on the net's metal
+    quiet_seed: tuple  # (layer, db.Point) on the quiet net's own metal, away from the shield
+    segments: list  # [(layer, db.Box)], the routed wires of the net that the shield runs beside
+
+    def __post_init__(self):
+        _check_words(f"shield of {self.net}", [self.net, self.quiet])
+        for layer, _ in [self.net_seed, self.quiet_seed] + list(self.segments):
+            if layer not in kit.METALS:
+                raise kit.KitError(f"shield of {self.net} names {layer!r}, which is no metal")
+        if not self.segments:
+            raise kit.KitError(f"shield of {self.net} has no segment")
+
+
+@dataclasses.dataclass
+class Tap:
+    kind: str  # "ptap" or "ntap"
+    port: str  # the port it ties
+    box: db.Box
+
+
+def _check_words(what, words):
+    for word in words:
+        if not word or not isinstance(word, str) or any(character in word for character in " ,;=:"):
+            raise kit.KitError(f"{what}: name {word!r} is empty or holds a space, comma, colon, semicolon or equals sign")
+
+
+def _box_text(box):
+    return f"{box.left},{box.bottom},{box.right},{box.top}"
 
 
 _built = {}
@@ -81,6 +133,9 @@ class Tile:
         self.children = []
         self.groups = []
         self.rings = []
+        self.shields = []
+        self.taps = []
+        self.bulk = None  # (port, kind) for a device tile whose subcircuit has a bulk terminal
         self.instances = {}
 
     # DRAWING
@@ -129,11 +184,50 @@ class Tile:
                 names = old.split("=", 1)[1].split(",") + names
             instance.set_property(GROUP_ATTRIBUTE, "gatra_group=" + ",".join(names))
         self.cell.set_property(AXIS_ATTRIBUTE, "gatra_axis=" + ";".join(
-            f"{item.name} {item.axis} " + (f"{item.position.x},{item.position.y}" if item.axis == "point" else str(item.position))
+            f"{item.name} {item.axis} "
+            + (f"{item.position.x},{item.position.y}" if item.axis == "point" else str(item.position))
+            + f" {item.layer}"
             for item in self.groups))
 
     def add_ring(self, ring):
+        missing = [name for name in [ring.name] + list(ring.guarded) if name not in self.instances]
+        if missing:
+            raise kit.KitError(f"ring {ring.name} names instances that tile {self.name} lacks: {', '.join(missing)}")
         self.rings.append(ring)
+        self.cell.set_property(RING_ATTRIBUTE, "gatra_ring=" + ";".join(
+            f"{item.name} {item.kind} {item.net} {_box_text(item.box)} {','.join(item.guarded)}" for item in self.rings))
+
+    def add_shield(self, shield):
+        self.shields.append(shield)
+
+        def seed(pair):
+            return f"{pair[0]}:{pair[1].x},{pair[1].y}"
+
+        self.cell.set_property(SHIELD_ATTRIBUTE, "gatra_shield=" + ";".join(
+            f"{item.net} {item.quiet} {seed(item.net_seed)} {seed(item.quiet_seed)} "
+            + " ".join(f"{layer}:{_box_text(box)}" for layer, box in item.segments) for item in self.shields))
+
+    def set_bulk(self, port, kind):
+        """Marks a device tile whose port is a bulk terminal of kind ptap (substrate) or ntap (n-well)."""
+        if port not in self.ports or kind not in ("ptap", "ntap"):
+            raise kit.KitError(f"tile {self.name}: bulk {port!r} of kind {kind!r} is no port or no ptap or ntap")
+        self.bulk = (port, kind)
+        self.cell.set_property(BULK_ATTRIBUTE, f"gatra_bulk={port} {kind}")
+
+    def add_tap(self, tap):
+        if tap.port not in self.ports or tap.kind not in ("ptap", "ntap"):
+            raise kit.KitError(f"tile {self.name}: tap of {tap.port!r}, kind {tap.kind!r}, is no port or no ptap or ntap")
+        self.taps.append(tap)
+        self.cell.set_property(TAP_ATTRIBUTE, "gatra_tap=" + ";".join(
+            f"{item.kind} {item.port} {_box_text(item.box)}" for item in self.taps))
+
+    def tie(self, instance_name, nets):
+        """Records on a placed instance the nets that its bulk ports are tied to in this tile, {port: net}."""
+        if instance_name not in self.instances:
+            raise kit.KitError(f"tile {self.name} has no instance {instance_name}")
+        _check_words(f"instance {instance_name}", list(nets) + list(nets.values()))
+        self.instances[instance_name].set_property(
+            NET_ATTRIBUTE, "gatra_net=" + ",".join(f"{port}:{net}" for port, net in nets.items()))
 
     # VIEWS
     def labels(self):
@@ -184,7 +278,7 @@ class Tile:
 
 
 def read_groups(path):
-    """{instance name: [group names]} and {group: (axis, position)} from a GDS written by Tile.write_gds, top cell only."""
+    """{instance name: [group names]} and {group: (axis, position, layer)} from a GDS written by Tile.write_gds, top cell only."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -195,6 +289,6 @@ def read_groups(path):
             members[name.split("=", 1)[1]] = groups.split("=", 1)[1].split(",")
     text = top.property(AXIS_ATTRIBUTE)
     for item in (text.split("=", 1)[1].split(";") if text else []):
-        group, axis, position = item.split()
-        axes[group] = (axis, tuple(int(value) for value in position.split(",")) if axis == "point" else int(position))
+        group, axis, position, measured = item.split()
+        axes[group] = (axis, tuple(int(value) for value in position.split(",")) if axis == "point" else int(position), measured)
     return members, axes

@@ -68,3 +68,20 @@ def test_lengths():
         kit.to_dbu("0.0005u")
     with pytest.raises(kit.KitError, match="garbled"):
         kit.to_dbu("u")
+
+
+def test_size_on_drawing_grid():
+    assert kit.size("length", "0.135u") == 135
+    assert kit.size("width", "5.8u", 1140, "MIM.a") == 5800
+    with pytest.raises(kit.KitError, match=r"^side=5.803u is off the 5 nm drawing grid"):
+        kit.size("side", "5.803u")
+    with pytest.raises(kit.KitError, match=r"^length=0.1304u is off the 5 nm"):
+        kit.size("length", "0.1304u")
+    with pytest.raises(kit.KitError, match=r"^width=1.135u is under the 1.14u least value of rule MIM.a"):
+        kit.size("width", "1.135u", 1140, "MIM.a")
+    with pytest.raises(kit.KitError, match=r"^width=-1u must be a positive size"):
+        kit.size("width", "-1u")
+    with pytest.raises(kit.KitError, match=r"^width=1 um: garbled"):
+        kit.size("width", "1 um")
+    with pytest.raises(kit.KitError, match=r"must be a string"):
+        kit.size("width", 1e-6)

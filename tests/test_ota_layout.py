@@ -78,7 +78,7 @@ def test_pair_groups(built):
                 members.setdefault(group, []).append(instance.bbox().center().x)
     assert sorted(members) == ["A", "B"] == sorted(axes)
     for group, xs in members.items():
-        axis, position = axes[group].split()
+        axis, position, _ = axes[group].split()
         assert axis == "x" and len(xs) == 2
         assert abs(sum(xs) / 2 - int(position)) <= 5
 

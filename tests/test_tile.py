@@ -52,7 +52,7 @@ def test_labels_and_groups_in_gds(tmp_path):
     assert texts == ["A"]
     members, axes = read_groups(path)
     assert members == {"u0": ["pair", "left"], "u1": ["pair"]}
-    assert axes == {"pair": ("x", 1500), "left": ("x", 500)}
+    assert axes == {"pair": ("x", 1500, "GatPoly"), "left": ("x", 500, "GatPoly")}
     assert top.cell.shapes(kit.layer(layout, "Metal2.text")).is_empty()
 
 

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from gatra import kit
 from gatra.primitives import rings
-from gatra.tile import Tile, cached, length_name
+from gatra.tile import Tap, Tile, cached, length_name
 
 R = kit.RULES
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -22,12 +22,18 @@ def finger_width(width, fingers):
     """Width of one finger in dbu; the PCell draws no contacts on fingers under 0.3 um off the 10 nm grid."""
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise kit.KitError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    total = kit.to_dbu(width)
+    total = kit.size("width", width)
     if total % fingers or (total // fingers) % 10:
-        raise kit.KitError(f"width {width} does not split into {fingers} fingers on the 10 nm grid")
+        raise kit.KitError(f"width={width} does not split into {fingers} fingers on the 10 nm grid")
     if total // fingers < R["activ_width"]:
-        raise kit.KitError(f"finger width {total // fingers} nm is under the {R['activ_width']} nm minimum")
+        raise kit.KitError(f"width={width} gives fingers of {total // fingers} nm, under the "
+                           f"{R['activ_width']} nm least width of rule Act.a")
     return total // fingers
+
+
+def grid(value):
+    """value in dbu moved down to the drawing grid, for the centre of an odd span."""
+    return value // R["grid"] * R["grid"]
 
 
 def mos(kind, width, length, fingers=1, tap=True, layout=None):
@@ -44,9 +50,7 @@ def mos(kind, width, length, fingers=1, tap=True, layout=None):
     """
     check_kind(kind)
     wf = finger_width(width, fingers)
-    lg = kit.to_dbu(length)
-    if lg < R["poly_width"]:
-        raise kit.KitError(f"length {length} is under the {R['poly_width']} nm minimum")
+    lg = kit.size("length", length, R["poly_width"], "Gat.a")
     name = f"{kind}_w{length_name(width)}_l{length_name(length)}_f{fingers}" + ("" if tap else "_notap")
     return cached(layout, name, lambda layout, name: _build(layout, name, kind, width, length, fingers, wf, lg, tap))
 
@@ -76,19 +80,19 @@ def _build(layout, name, kind, width, length, fingers, wf, lg, tap):
     contact_bottom = top + GATE_CONT_LIFT
     cont = R["cont_size"]
     reach = R["via_size"] // 2 + R["via_endcap"] + 5  # also gives one gate the M1.d area
-    bar = db.Box(gates[0].center().x - reach, top + R["metal1_space"], gates[-1].center().x + reach, top + R["metal1_space"] + 300)
-    for gate in gates:
-        middle = gate.center().x
-        pad_half = max(gate.width(), cont + 2 * R["cont_poly_enclosure"]) // 2
+    middles = [grid(gate.center().x) for gate in gates]  # a gate of odd length has its centre on a half step
+    bar = db.Box(middles[0] - reach, top + R["metal1_space"], middles[-1] + reach, top + R["metal1_space"] + 300)
+    pad_half = (cont + 2 * R["cont_poly_enclosure"]) // 2
+    for gate, middle in zip(gates, middles):
         tile.box("GatPoly", db.Box(gate.left, gate.top - 10, gate.right, contact_bottom))
-        tile.box("GatPoly", db.Box(middle - pad_half, contact_bottom - R["cont_poly_enclosure"],
-                                   middle + pad_half, contact_bottom + cont + R["cont_poly_enclosure"]))
+        tile.box("GatPoly", db.Box(min(gate.left, middle - pad_half), contact_bottom - R["cont_poly_enclosure"],
+                                   max(gate.right, middle + pad_half), contact_bottom + cont + R["cont_poly_enclosure"]))
         tile.box("Cont", db.Box(middle - cont // 2, contact_bottom, middle + cont // 2, contact_bottom + cont))
     tile.box("Metal1", bar)
     gate_strap = db.Box(left, bar.bottom, right, bar.bottom + STRAP)
     tile.box("Metal2", gate_strap)
     via_y = bar.bottom + 10 + 95
-    spaced = _spaced([gate.center().x for gate in gates])
+    spaced = _spaced(middles)
     for x in spaced:
         tile.box("Via1", db.Box(x - 95, via_y - 95, x + 95, via_y + 95))
     tile.add_pin("G", "Metal2", gate_strap)
@@ -98,7 +102,7 @@ def _build(layout, name, kind, width, length, fingers, wf, lg, tap):
     drain_strap = db.Box(left, -2 * STRAP - GAP, right, -STRAP - GAP)
     for index, column in enumerate(columns):
         strap = source_strap if index % 2 == 0 else drain_strap
-        middle = column.center().x
+        middle = grid(column.center().x)
         tile.box("Metal1", db.Box(middle - 105, strap.bottom, middle + 105, column.bottom + 10))
         centre = strap.center().y
         tile.box("Via1", db.Box(middle - 95, centre - 95, middle + 95, centre + 95))
@@ -113,10 +117,13 @@ def _build(layout, name, kind, width, length, fingers, wf, lg, tap):
         low = drain_strap.bottom - TAP_GAP - rings.STRIP if tap else drain_strap.bottom
         tile.box("NWell", db.Box(min(well.left, left - 310), low - R["nwell_enclosure_nactiv"],
                                  max(well.right, right + 310), max(well.top, bar.top)))
+    bulk = "ntap" if kind == "pmos" else "ptap"
+    tile.set_bulk("B", bulk)
     if tap:
         strip = db.Box(left, drain_strap.bottom - TAP_GAP - rings.STRIP, right, drain_strap.bottom - TAP_GAP)
-        rings.tap_strip(tile, "ntap" if kind == "pmos" else "ptap", strip)
+        rings.tap_strip(tile, bulk, strip)
         tile.add_pin("B", "Metal1", strip)
+        tile.add_tap(Tap(bulk, "B", strip))
     return tile
 
 

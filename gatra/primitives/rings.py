@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gatra import kit
-from gatra.tile import Ring, Tile, cached
+from gatra.tile import Tile, cached
 
 R = kit.RULES
 
@@ -21,10 +21,21 @@ def _contacts(tile, box):
     for index in range(count):
         offset = start + index * PITCH
         if along:
-            x, y = box.left + offset, box.center().y - cont // 2
+            x, y = box.left + offset, _grid(box.center().y - cont // 2)
         else:
-            x, y = box.center().x - cont // 2, box.bottom + offset
+            x, y = _grid(box.center().x - cont // 2), box.bottom + offset
         tile.box("Cont", db.Box(x, y, x + cont, y + cont))
+
+
+def _grid(value):
+    return value // R["grid"] * R["grid"]
+
+
+def outward(box):
+    """box grown outward to the drawing grid on every side."""
+    grid = R["grid"]
+    return db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)
 
 
 def tap_strip(tile, kind, box):
@@ -55,7 +66,9 @@ def guard_ring(kind, inner_box, net, clearance=500, layout=None):
         raise kit.KitError(f"ring needs a db.Box to enclose, not {inner_box!r}")
     if not net or not isinstance(net, str):
         raise kit.KitError(f"ring needs a net name, not {net!r}")
-    inner = inner_box.enlarged(clearance, clearance)
+    if not isinstance(clearance, int) or clearance < 0 or clearance % R["grid"]:
+        raise kit.KitError(f"clearance={clearance!r} must be a whole number of nm on the {R['grid']} nm grid")
+    inner = outward(inner_box).enlarged(clearance, clearance)
     outer = inner.enlarged(STRIP, STRIP)
     name = f"ring_{kind}_{net}_{inner_box.left}_{inner_box.bottom}_{inner_box.right}_{inner_box.top}_c{clearance}"
     name = name.replace("-", "m")
@@ -81,7 +94,6 @@ def guard_ring(kind, inner_box, net, clearance=500, layout=None):
             if trimmed.height() >= R["cont_size"]:
                 _contacts(tile, trimmed)
         tile.add_pin(net, "Metal1", sides[0])
-        tile.add_ring(Ring(net, kind, outer))
         return tile
 
     return cached(layout, name, build)
