@@ -1,0 +1,20 @@
+# The architecture's stage with a negative OSR, which must fail
+sample_rate = "2meg"
+amplify_time = "250n"
+osr = -6
+order = 1
+levels = 9
+gain = 4
+c_sample = "800f"
+c_dac = "400f"
+c_feedback = "200f"
+c_unit = "50f"
+beta = 0.13
+c_next = "100f"
+load = "320f"
+full_scale = 1.2
+signal_dbfs = -1
+settling_error = 0.0025
+gain_error = 0.02
+dc_gain_db = 54
+sndr_db = 66
