@@ -10,7 +10,11 @@ export PDK := ihp-sg13g2
 
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all venv ota test clean
+# Every GDS that holds matched groups: the blocks and the grid's pairs, mirrors, arrays and strings.
+GROUPED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
+	build/tiles/gds/mimarray_*.gds build/tiles/gds/rstring_*.gds
+
+.PHONY: all venv ota tiles check-centroid test clean
 
 all: $(STAMP)
 	$(VPY) -m gatra.build build
@@ -19,6 +23,12 @@ venv: $(STAMP)
 
 ota: $(STAMP)
 	$(VPY) -m gatra.build build ota
+
+tiles: $(STAMP)
+	$(VPY) -m gatra.build build tiles
+
+check-centroid: $(STAMP)
+	$(VPY) -m gatra.checks.centroid $(GROUPED)
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +40,7 @@ test: all
 	@mkdir -p build; \
 	failed=""; \
 	$(VPY) -m pytest -q || failed="pytest"; \
+	$(MAKE) --no-print-directory check-centroid || failed="$$failed check-centroid"; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		out=build/signoff-$$name.out; \

@@ -26,7 +26,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - A noise-free SNDR loop reads about 2 dB high at ff_hot and can pass a stage that fails 66 dB.
      - serious
      - The loop adds white input-referred noise at a level taken at each corner from the measured capacitances and the OTA's noise.
-     - Not built yet (sndr bench, its pytest case and the transient-noise comparison).
+     - The noise relation exists (gatra.sizing.nss.input_noise, tabled in doc/sizing.md: 93.6 uVrms in band at 27 C, more than the plan's 78 uVrms, with the OTA's channel-noise factor taken as 1). The sndr bench, its pytest case and the transient-noise comparison are not built yet.
    * - 4
      - The loop and the transitions bench start with an empty CB and no delayed code. A loop model fell from about 78 dB to as little as 50 dB that way.
      - serious
@@ -51,7 +51,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - Swapping DAC units 3 and 4 leaves the group's centroid in place.
      - moderate
      - Each pair of units that is selected together, (i, 9 − i), is a matched group of its own.
-     - Not built yet (centroid test, and two patches that must fail it).
+     - gatra/checks/centroid.py (``make check-centroid``, in ``make test``) with its tests in tests/test_centroid.py. The capacitor array generator records every selection pair as a group, and two [[fault]] entries in signoff/tiles.toml plant a moved unit and a swap of units 3 and 4 in the grid's DAC array, each of which the faults check shows failing the centroid test. The MDAC's own DAC and its two patches are not built yet.
    * - 9
      - A load error of 0.05 % of VREF is a code-dependent DAC error near −65 dBc.
      - moderate

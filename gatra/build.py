@@ -9,13 +9,26 @@ BLOCKS = {
 
 def build(out, names=None):
     out = Path(out)
-    for name in names or BLOCKS:
+    for name in names or list(BLOCKS) + ["tiles"]:
+        if name == "tiles":
+            build_tiles(out / "tiles")
+            continue
         if name not in BLOCKS:
-            raise SystemExit(f"unknown view {name}; known: {', '.join(BLOCKS)}")
+            raise SystemExit(f"unknown view {name}; known: {', '.join(BLOCKS)}, tiles")
         tile = importlib.import_module(BLOCKS[name]).build()
         tile.write_gds(out / "gds" / f"{name}.gds")
         tile.write_spice(out / "spice" / f"{name}.spice")
         print(f"built {out}/gds/{name}.gds and {out}/spice/{name}.spice")
+
+
+def build_tiles(out):
+    from gatra import tiles
+
+    made = tiles.build()
+    for tile in made:
+        tile.write_gds(out / "gds" / f"{tile.name}.gds")
+        tile.write_spice(out / "spice" / f"{tile.name}.spice")
+    print(f"built {len(made)} tiles of the primitive grid into {out}")
 
 
 def main(argv):

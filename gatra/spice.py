@@ -1,0 +1,81 @@
+"""ngspice runs with the kit's models, for benches' own checks and tests on schematic netlists."""
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from gatra import kit
+
+# name: (mos, res, cap, hbt, vdd, temp), as in the specification's corner table
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 1.2, 27),
+    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.08, -40),
+    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.08, 125),
+    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.32, -40),
+    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.32, 125),
+}
+TIMEOUT = 300  # s, a guard against a hung run; every deck here finishes in a few seconds
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header(corner):
+    """.lib, .temp and the vdd parameter of a corner."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    mos, res, cap, hbt, vdd, temp = CORNERS[corner]
+    return (f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
+            f".lib cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
+
+
+def run(deck, folder=None):
+    """ngspice's output of deck (text) in folder, or in a folder of its own; an error fails."""
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="gatra_spice_") as scratch:
+            return run(deck, Path(scratch))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.exists():
+        raise SimulationError(f"the kit's ngspice set-up is missing: {spiceinit}")
+    shutil.copy(spiceinit, folder)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish within {TIMEOUT} s in {folder}") from None
+    output = result.stdout + result.stderr
+    if result.returncode or re.search(r"^\s*error\b|\bfatal\b", output, re.I | re.M):
+        raise SimulationError(f"ngspice failed in {folder}:\n{output[-3000:]}")
+    return output
+
+
+def figures(output, names):
+    """{name: value} of the `name = value` lines for names; a missing, repeated or unreadable one fails."""
+    found = {}
+    for name, text in FIGURE.findall(output):
+        if name not in names:
+            continue
+        if name in found:
+            raise SimulationError(f"figure {name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"figure {name} has an unreadable value {text!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is not finite: {text!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"figures missing from ngspice's output: {', '.join(missing)}")
+    return found

@@ -1,0 +1,60 @@
+"""The primitive grid that signoff/tiles.toml holds to DRC, LVS and extraction."""
+from gatra.primitives import caps, mos, pairs, resistors
+
+# The DAC of one side: eight units D1 to D8 in the reference paper's common-centroid order, each pair
+# (i, 9 - i) used together, inside eight units of CS.
+DAC = ["S12S", "3SS4", "5SS6", "S78S"]
+DAC_NAMES = {"S": "CS", **{str(unit): f"D{unit}" for unit in range(1, 9)}}
+DAC_PAIRS = [(f"D{unit}", f"D{9 - unit}") for unit in range(1, 5)]
+
+# Every unit on its own port, for the spread bench.
+UNITS = ["abcd", "efgh", "ijkl", "mnop"]
+UNIT_NAMES = {letter: f"U{index + 1}" for index, letter in enumerate("abcdefghijklmnop")}
+UNIT_PAIRS = [(f"U{unit}", f"U{17 - unit}") for unit in range(1, 9)]
+
+GRID = [
+    # MOS
+    (mos.mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1)),
+    (mos.mos, dict(kind="nmos", width="1u", length="0.135u", fingers=1)),
+    (mos.mos, dict(kind="pmos", width="1u", length="0.145u", fingers=1)),
+    (mos.mos, dict(kind="pmos", width="6u", length="0.5u", fingers=3)),
+    (mos.mos, dict(kind="nmos", width="20u", length="1u", fingers=20)),
+    # PAIRS
+    (pairs.abba_pair, dict(kind="nmos", width="2u", length="0.135u", fingers=2, dummies=1)),
+    (pairs.abba_pair, dict(kind="pmos", width="4u", length="1u", fingers=4, dummies=0)),
+    (pairs.abba_pair, dict(kind="nmos", width="6u", length="0.5u", fingers=6, dummies=2)),
+    (pairs.common_centroid, dict(kind="nmos", width="4u", length="0.5u", fingers=4, rows=2, dummies=1)),
+    (pairs.common_centroid, dict(kind="pmos", width="8u", length="1u", fingers=8, rows=4, dummies=1)),
+    # MIRRORS
+    (pairs.mirror, dict(kind="nmos", ratio=1, width="1u", length="1u", dummies=1)),
+    (pairs.mirror, dict(kind="pmos", ratio=2, width="2u", length="1u", fingers=2, dummies=2)),
+    (pairs.mirror, dict(kind="nmos", ratio=3, width="1u", length="0.5u", dummies=0)),
+    (pairs.mirror, dict(kind="nmos", ratio=4, width="1u", length="2u", dummies=1)),
+    # CAPACITORS
+    (caps.mim, dict(width="2.4u", length="2.4u")),
+    (caps.mim, dict(width="2.4u", length="9.3u", down="Metal3")),
+    (caps.mim, dict(width="2.405u", length="3.005u", down="Metal2")),
+    (caps.mim, dict(width="8u", length="8u", down="Metal4")),
+    (caps.mim_array, dict(unit="5.8u", columns=4, rows=4, placement=DAC, names=DAC_NAMES, pairs=DAC_PAIRS)),
+    (caps.mim_array, dict(unit="5.8u", columns=4, rows=4, placement=UNITS, names=UNIT_NAMES, pairs=UNIT_PAIRS)),
+    (caps.mim_array, dict(unit="2.4u", columns=2, rows=2, placement=["AB", "BA"], names={"A": "CA", "B": "CB"})),
+    (caps.mim_array, dict(unit="5.8u", columns=4, rows=2, placement=["ABBA", "BAAB"], names={"A": "CA", "B": "CB"},
+                          dummies=2)),
+    (caps.mim_array, dict(unit="5.8u", columns=2, rows=2, dummies=0)),
+    (caps.mim_array, dict(unit="5.8u", columns=3, rows=3, placement=["ABA", "BCB", "ABA"],
+                          names={"A": "CA", "B": "CB", "C": "CC"})),
+    # RESISTORS
+    (resistors.resistor_string, dict(kind="rppd", width="1u", unit_length="10u", ratios=(1, 2), dummies=1)),
+    (resistors.resistor_string, dict(kind="rppd", width="1u", unit_length="5u", ratios=(1, 1, 4), dummies=1)),
+    (resistors.resistor_string, dict(kind="rppd", width="0.505u", unit_length="4.005u", ratios=(2, 3), dummies=2)),
+    (resistors.resistor_string, dict(kind="rppd", width="2u", unit_length="3u", ratios=(1, 2, 3), dummies=1)),
+    (resistors.resistor_string, dict(kind="rhigh", width="0.5u", unit_length="20u", ratios=(1, 2), dummies=1)),
+    (resistors.resistor_string, dict(kind="rppd", width="0.5u", unit_length="0.5u", ratios=(1, 2), dummies=1)),
+    (resistors.resistor, dict(kind="rppd", width="0.5u", length="0.5u", segments=1)),
+    (resistors.resistor, dict(kind="rhigh", width="0.5u", length="0.5u", segments=1)),
+]
+
+
+def build(layout=None):
+    """Every tile of the grid, drawn into layout."""
+    return [generator(layout=layout, **arguments) for generator, arguments in GRID]
