@@ -71,7 +71,7 @@ The review of the plan found ten faults before any design work, and one more (11
 Cases from the second review
 ----------------------------
 
-None of these is built yet, because the bandgap, the sndr bench and the MDAC do not exist. Each has a row in signoff/pending.
+None of these is built yet, because the bandgap, the sndr bench and the MDAC do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md).
 
 .. list-table::
    :header-rows: 1
