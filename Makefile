@@ -14,7 +14,12 @@ CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 GROUPED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
 	build/tiles/gds/mimarray_*.gds build/tiles/gds/rstring_*.gds
 
-.PHONY: all venv ota tiles check-centroid test clean
+# Every GDS that holds a device with a bulk terminal; the MIM tiles hold none, so they carry no record.
+TIED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
+	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/guarded_*.gds \
+	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds
+
+.PHONY: all venv ota tiles check-centroid check-rings test clean
 
 all: $(STAMP)
 	$(VPY) -m gatra.build build
@@ -30,6 +35,9 @@ tiles: $(STAMP)
 check-centroid: $(STAMP)
 	$(VPY) -m gatra.checks.centroid $(GROUPED)
 
+check-rings: $(STAMP)
+	$(VPY) -m gatra.checks.rings $(TIED)
+
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
@@ -41,6 +49,7 @@ test: all
 	failed=""; \
 	$(VPY) -m pytest -q || failed="pytest"; \
 	$(MAKE) --no-print-directory check-centroid || failed="$$failed check-centroid"; \
+	$(MAKE) --no-print-directory check-rings || failed="$$failed check-rings"; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		out=build/signoff-$$name.out; \

@@ -67,6 +67,7 @@ RULES = {
     "poly_endcap": 180,  # Gat.c, GatPoly extension over Activ
     "poly_activ_space": 70,  # Gat.d
     "psd_enclosure": 30,  # pSD.c1, pSD around P+Activ in PWell
+    "psd_space": 310,  # pSD.b
     "psd_nwell_enclosure": 180,  # pSD.c, pSD around P+Activ in NWell
     "psd_space_nactiv": 180,  # pSD.d
     "psd_space_ngate": 300,  # pSD.j

@@ -190,6 +190,8 @@ class Tile:
             for item in self.groups))
 
     def add_ring(self, ring):
+        if not ring.guarded:
+            raise kit.KitError(f"ring {ring.name} guards no instance")
         missing = [name for name in [ring.name] + list(ring.guarded) if name not in self.instances]
         if missing:
             raise kit.KitError(f"ring {ring.name} names instances that tile {self.name} lacks: {', '.join(missing)}")

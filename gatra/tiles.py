@@ -1,5 +1,5 @@
 """The primitive grid that signoff/tiles.toml holds to DRC, LVS and extraction."""
-from gatra.primitives import caps, mos, pairs, resistors
+from gatra.primitives import caps, mos, pairs, resistors, rings
 
 # The DAC of one side: eight units D1 to D8 in the reference paper's common-centroid order, each pair
 # (i, 9 - i) used together, inside eight units of CS.
@@ -30,6 +30,15 @@ GRID = [
     (pairs.mirror, dict(kind="pmos", ratio=2, width="2u", length="1u", fingers=2, dummies=2)),
     (pairs.mirror, dict(kind="nmos", ratio=3, width="1u", length="0.5u", dummies=0)),
     (pairs.mirror, dict(kind="nmos", ratio=4, width="1u", length="2u", dummies=1)),
+    # GUARD RINGS
+    (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1)),
+    (rings.guarded_mos, dict(kind="nmos", width="4u", length="0.5u", fingers=2)),
+    (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.145u", fingers=1)),
+    (rings.guarded_mos, dict(kind="pmos", width="6u", length="0.5u", fingers=3)),
+    (rings.guarded_mos, dict(kind="nmos", width="2u", length="1u", fingers=2, double=True)),
+    (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True)),
+    (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
+    (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
     # CAPACITORS
     (caps.mim, dict(width="2.4u", length="2.4u")),
     (caps.mim, dict(width="2.4u", length="9.3u", down="Metal3")),
