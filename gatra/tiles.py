@@ -1,5 +1,5 @@
 """The primitive grid that signoff/tiles.toml holds to DRC, LVS and extraction."""
-from gatra.primitives import caps, mos, pairs, resistors, rings
+from gatra.primitives import caps, detour, mos, pairs, resistors, rings
 
 # The DAC of one side: eight units D1 to D8 in the reference paper's common-centroid order, each pair
 # (i, 9 - i) used together, inside eight units of CS.
@@ -39,6 +39,14 @@ GRID = [
     (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True)),
     (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
     (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
+    # ROUTED AROUND A WALL
+    (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=True)),
+    (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=False)),
+    (detour.detour, dict(kind="pmos", width="2u", length="0.5u", fingers=2, reach="2u", shield=True)),
+    (detour.detour, dict(kind="nmos", width="4u", length="0.13u", fingers=4, reach="1u", shield=True)),
+    (detour.detour, dict(kind="pmos", width="1u", length="1u", fingers=1, reach="4u", shield=True)),
+    (detour.detour, dict(kind="nmos", width="10u", length="1u", fingers=10, reach="3u", shield=True)),
+    (detour.detour, dict(kind="pmos", width="6u", length="0.5u", fingers=3, reach="1u", shield=False)),
     # CAPACITORS
     (caps.mim, dict(width="2.4u", length="2.4u")),
     (caps.mim, dict(width="2.4u", length="9.3u", down="Metal3")),

@@ -60,7 +60,7 @@ def test_one_label_per_port_in_top_cell(built):
 def test_every_device_placed_once(built):
     tile, _, layout, spice = built
     names = [instance.property(NAME_ATTRIBUTE) for instance in layout.top_cell().each_inst()]
-    assert sorted(name.split("=", 1)[1] for name in names) == sorted(list(ota.DEVICES) + ["guard_ring"])
+    assert sorted(name.split("=", 1)[1] for name in names) == sorted(list(ota.DEVICES) + list(ota.RINGS))
     for device in ota.DEVICES:
         assert re.search(rf"^X{device} ", spice, re.M)
 
@@ -83,12 +83,37 @@ def test_pair_groups(built):
         assert abs(sum(xs) / 2 - int(position)) <= 5
 
 
-def test_guard_ring_around_pair(built):
+def test_double_ring_around_pair(built):
     tile, _, _, _ = built
-    ring, pair = tile.instances["guard_ring"].bbox(), tile.instances["pair"].bbox()
-    assert ring.contains(pair.p1) and ring.contains(pair.p2) and ring != pair
-    diffusion = db.Region(tile.instances["guard_ring"].cell.begin_shapes_rec(kit.layer(tile.layout, "Activ"))).merged()
-    assert len(diffusion) == 1 and len(diffusion.holes()) == 1
+    pair = tile.instances["pair"].bbox()
+    inner, outer = tile.instances["guard_ntap"].bbox(), tile.instances["guard_ptap"].bbox()
+    assert inner.contains(pair.p1) and inner.contains(pair.p2) and inner != pair
+    assert outer.contains(inner.p1) and outer.contains(inner.p2) and outer != inner
+    for name in ota.RINGS:
+        diffusion = db.Region(tile.instances[name].cell.begin_shapes_rec(kit.layer(tile.layout, "Activ"))).merged()
+        assert len(diffusion) == 1 and len(diffusion.holes()) == 1
+    assert [(ring.name, ring.kind, ring.net, ring.guarded) for ring in tile.rings] == [
+        ("guard_ntap", "ntap", "VDD", ["pair"]), ("guard_ptap", "ptap", "VSS", ["pair"])]
+
+
+def test_inputs_shielded(built):
+    tile, router, _, _ = built
+    assert sorted((shield.net, shield.quiet) for shield in tile.shields) == [("INN", "VSS"), ("INP", "VSS")]
+    assert router.unplated == []
+
+
+def test_pairs_equal_length_and_mirrored(built):
+    _, router, _, _ = built
+    for first, second in ota.PAIRS:
+        assert router.length(first) == router.length(second)
+    # The columns of each pair mirror each other, so their Via4 spans do too.
+    spans = {}
+    for pair in ota.PAIRS:
+        for net in pair:
+            xs = [box.center().x for owner, layer, box in router.drawn if owner == net and layer == "Via4"]
+            spans[net] = (min(xs), max(xs))
+    for first, second in ota.PAIRS:
+        assert spans[first][0] + spans[second][1] == pytest.approx(spans[first][1] + spans[second][0], abs=10)
 
 
 def test_routing_is_short_free(built):

@@ -9,7 +9,7 @@ each common-mode loop (rs1, rs2) lets the loop bench read the loop's branch curr
 """
 import klayout.db as db
 
-from gatra import route
+from gatra import kit, route
 from gatra.primitives import caps, mos, pairs, resistors, rings
 from gatra.tile import Tile, cached
 
@@ -125,7 +125,11 @@ RS1_LEFT = 29670  # puts the heads of rs1 between the columns of cb2a and cc_a
 # MIM terminals), so that its small devices keep a free column for each pin. cm_pair is under the CMG2
 # head of rs2, and the bias mirror's Metal4 jog keeps off the columns at the centre.
 BIAS_ROW = {3900: ["bias_feed", "cascode_bias"], 16000: ["cm_tail", "sink_ref"], 41950: ["cm_pair"], 52000: ["bias"]}
-LOAD_ROW = ["driver", "load", "cm_mirror", "cm_diode", "icm"]
+UPPER_ROWS = [["load", "cm_mirror", "cm_diode", "icm"], ["driver"], ["sink"]]  # from the channel up, first centred
+RING_CLEARANCE = "0.5u"
+RINGS = {"guard_ntap": "VDD", "guard_ptap": "VSS"}
+SHIELDED = ("INP", "INN")  # from the pair's gates to their Metal5 tracks
+PAIRS = (("INP", "INN"), ("OUTP", "OUTN"), ("O1N", "O1P"))  # routed as mirrors, at equal length
 LAYOUT_CHOICES = dict({"pair": {"tap": False}}, **{cap: {"down": "Metal4"} for pair in CAPS.items() for cap in pair})
 
 
@@ -178,28 +182,37 @@ def _build(layout, name):
     put("rs1", RS1_LEFT, bias_row + size["bias"].bottom, rotation=270)
     bias_top = bias_row + max(size[device].top for device in devices)
 
+    # The pair sits in an n-well ring to VDD inside a substrate ring to VSS. Its extent is taken from a
+    # copy of the rings around the pair's own box, before the pair is placed.
     pair = made["pair"]
-    ring = rings.guard_ring("ptap", pair.bbox, "VSS", layout=layout)
+    inner = rings.guard_ring("ntap", pair.bbox, "VDD", RING_CLEARANCE, layout=layout, well="ring")
+    ring = rings.guard_ring("ptap", _diffusion(inner), "VSS", rings.RING_GAP, layout=layout)
     first_width = ring.bbox.width() + 2 * (size["cascode_a"].width() + GAP)
     first_left = middle - first_width // 2
-    first_row = bias_top + ROW_GAP - min(ring.bbox.bottom, size["sink"].bottom)
-    row(["sink"], 0, first_row)
+    first_row = bias_top + ROW_GAP - min(ring.bbox.bottom, size["cascode_a"].bottom, size["bias_p"].bottom)
     row(["cascode_a"], first_left, first_row)
     ring_left = first_left + size["cascode_a"].width() + GAP - ring.bbox.left
     put("pair", ring_left + pair.bbox.left, first_row, origin=True)
-    top.place(ring, ring_left, first_row, name="guard_ring")
+    rings.double_guard(top, ["pair"], "VDD", "VSS", clearance=RING_CLEARANCE, name="guard")
     right = row(["cascode_b"], first_left + first_width - size["cascode_b"].width(), first_row)
     row(["bias_p"], right + GAP, first_row)
-    first_top = first_row + max(ring.bbox.top, size["sink"].top, size["cascode_a"].top, size["bias_p"].top)
+    first_top = first_row + max(ring.bbox.top, size["cascode_a"].top, size["bias_p"].top)
 
-    # PMOS ROW
-    # The row is placed on an empty channel first. The router's plan needs only the pins' x, and the
-    # row then moves up by the channel's height.
+    # UPPER ROWS
+    # Each pair of the second stage and the first-stage load is centred on the cell's middle, so that
+    # every pin of OUTP, OUTN, O1P and O1N has its mirror image in the other net of its pair. The rows
+    # are placed on an empty channel first. The router's plan needs only the pins' x, and the rows
+    # then move up by the channel's height.
     channel = first_top + ROW_GAP
-    load_row = channel + ROW_GAP - min(size[device].bottom for device in LOAD_ROW)
-    row(LOAD_ROW, middle - size["load"].width() // 2 - GAP - size["driver"].width(), load_row)
+    bottom = channel + ROW_GAP
+    upper = []
+    for devices in UPPER_ROWS:
+        origin = bottom - min(size[device].bottom for device in devices)
+        row(devices, middle - size[devices[0]].width() // 2, origin)
+        bottom = origin + max(size[device].top for device in devices) + ROW_GAP
+        upper += devices
     rise = _router(top, channel).plan()
-    for device in LOAD_ROW:
+    for device in upper:
         top.instances[device].transform(db.Trans(0, rise))
 
     # ROUTING
@@ -208,18 +221,33 @@ def _build(layout, name):
     for port in PORTS:
         top.add_pin(port, "Metal5", router.track(port))
 
-    # The ring holds no device, so the schematic leaves it out.
-    top.children.remove(ring)
+    # BULK TIES
+    for device, (_, _, pins) in DEVICES.items():
+        if "B" in pins:
+            top.tie(device, {"B": pins["B"]})
+
+    # The rings hold no device, so the schematic leaves them out.
+    for name in ("guard_ntap", "guard_ptap"):
+        top.children.remove(next(child for child in top.children
+                                  if child.cell.cell_index() == top.instances[name].cell_index))
     top.spice = subcircuit(made)
     return top
+
+
+def _diffusion(tile):
+    return db.Region(tile.cell.begin_shapes_rec(kit.layer(tile.layout, "Activ"))).bbox()
 
 
 def _router(top, channel):
     router = route.Router(top, channel)
     for net, members in nets().items():
-        # The pair has no tap of its own; its bulk is the substrate inside the guard ring.
+        # The pair has no tap of its own; its bulk is the substrate inside the guard rings.
         router.add(net, [_pin(top, device, port) for device, port in members if (device, port) != ("pair", "B")]
-                   + ([_pin(top, "guard_ring", net)] if net == "VSS" else []))
+                   + [_pin(top, ring, net) for ring, tied in RINGS.items() if tied == net])
+    for net in SHIELDED:
+        router.shield(net, "VSS")
+    for first, second in PAIRS:
+        router.pair(first, second)
     return router
 
 
