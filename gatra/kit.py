@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -141,8 +142,16 @@ def load(kit=KIT):
     if not db.Technology.has_technology(TECHNOLOGY):
         db.Technology.create_technology(TECHNOLOGY).load(str(technology))
 
-    # The library warns on stderr when psutil is absent, which is harmless.
-    import sg13g2_pycell_lib  # noqa: F401
+    # The library warns on stderr when psutil is absent, which is harmless. It writes a preprocessed
+    # module to a fixed name in the temporary folder and removes it again, so two builds that load it
+    # at once (signoff builds its faults in parallel) race on that file. Each load gets its own folder.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="gatra_kit_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = previous
 
     library = db.Library.library_by_name(LIBRARY, TECHNOLOGY) or db.Library.library_by_name(LIBRARY)
     if library is None:
