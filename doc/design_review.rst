@@ -97,3 +97,37 @@ None of these is built yet, because the bandgap, the sndr bench and the MDAC do 
      - IBIAS_OUT never measured.
      - IBIAS_OUT is measured into an NMOS diode at every corner and over mismatch, with a project row, and the MDAC benches are driven with the current measured at that corner.
      - Not built yet (bandgap, MDAC benches). The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 6.7 MHz to 6.2 MHz at tt and from 4.8 MHz to 4.4 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u`), which takes about 0.6 of the time constants left for settling.
+
+Cases found while building the library
+--------------------------------------
+
+These came up in our own runs and tests, not in a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 42 20
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - Sizes off the kit's 5 nm drawing grid. A gate length of 0.135u put the gate contact on a half grid step, 0.133u was snapped by the PCell while the subcircuit kept 0.133u, and an odd ring box or a 5.803u MIM side drew off-grid shapes. DRC found the off-grid shapes, and LVS the snapped length, but LVS passed the 5.803u MIM because it compares sizes within 1 %.
+     - Every size goes through gatra.kit.size, which refuses a size off the grid or under its kit rule with the parameter, the value and the rule. Centres of odd spans are moved onto the grid, and a ring grows an off-grid box outward.
+     - tests/test_kit.py, tests/test_primitives.py, tests/test_caps.py and tests/test_resistors.py; the legal odd sizes are cells of signoff/tiles.toml.
+   * - L2
+     - MIM sides from 1.14u to 2.395u break TM1.a, because the cmim PCell draws TopMetal1 only 1.26 um wide there.
+     - cap_cmim sides start at 2.4u, the least side that meets MIM.a, MIM.f and TM1.a.
+     - tests/test_caps.py; mim_w2p4u_l2p4u in signoff/tiles.toml.
+   * - L3
+     - A device drawn without its substrate tie passes DRC and LVS, because the extraction makes the whole substrate one node. Sense resistor r2b with its tap left out and its bulk pin unrouted passed both.
+     - Every device tile records its bulk port, every tap is recorded, and every placed device records the net of its bulk. ``make check-rings`` requires a tap of that net in the device's own tile or above it, or a recorded ring of that net around it.
+     - [[fault]] r2b_untied in signoff/nss_mdac.toml, which must fail ``make check-rings``; tests/test_ring_check.py.
+   * - L4
+     - An opened guard ring still passes DRC and LVS.
+     - Each ring is recorded, and ``make check-rings`` requires its diffusion and its Metal1 to be one closed loop each around the devices it guards, with contacts on every side and corner.
+     - [[fault]] ring_opened in signoff/nss_mdac.toml and signoff/tiles.toml; tests/test_ring_check.py.
+   * - L5
+     - A shield track that stops short of its net's end leaves the end of the net exposed, and no check of signoff sees it.
+     - Each shielded net is recorded with its segments, and ``make check-rings`` requires quiet metal along both sides of every segment and a cap across each free end.
+     - [[fault]] shield_short in signoff/nss_mdac.toml, where the rails stop one grid step short; tests/test_ring_check.py and tests/test_route.py.

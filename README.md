@@ -19,8 +19,11 @@ The library is proved by two blocks built from it and signed off:
 | command | what it does |
 |---|---|
 | `make` | creates .venv on first use and builds every layout, netlist and view into build/ |
-| `make test` | runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs pytest, the centroid test and the ring check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ota` | rebuilds the OTA's views only |
+| `make tiles` | rebuilds the primitive grid of signoff/tiles.toml only |
+| `make check-centroid` | holds every matched group in the built GDS to its declared axis, within 5 nm |
+| `make check-rings` | holds every recorded guard ring, shield and bulk tie in the built GDS to the drawing |
 | `make clean` | removes build/ |
 
 A block is signed off only when its run ends with the line SIGNOFF PASS. A run that ends with SIGNOFF OPEN has failing items, and every one of them is listed in signoff/pending. `make test` accepts both, and fails on any other last line. The output of each run is kept in build/signoff-NAME.out.
@@ -31,7 +34,7 @@ A block is signed off only when its run ends with the line SIGNOFF PASS. A run t
 |---|---|
 | gatra/ | the library: kit access, tiles, primitives, router, blocks, sizing, behavioural model, checks |
 | benches/ | ngspice decks and their post scripts, one folder for each block |
-| signoff/ | sign-off configurations, the locked limits copies and the open list (pending) |
+| signoff/ | sign-off configurations (nss_mdac.toml for the OTA and the MDAC, tiles.toml for the primitive grid), the locked limits copies and the open list (pending) |
 | tests/ | pytest files, with tests/cases (inputs we write), tests/fixtures (files from elsewhere) and tests/faults (patches) |
 | views/ | committed symbols, LEF and Verilog-A |
 | doc/ | datasheets, the design review table and notes |

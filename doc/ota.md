@@ -23,23 +23,50 @@ The OTA is a two-stage Miller amplifier. The first stage is a half-telescopic NM
 
 ## Layout
 
-The cell is 90.8 um x 137.5 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` gives 12475 um2). The four sense resistors take three quarters of it, and the six MIM caps sit above two of them. The transistors lie in three rows (bias, first stage with the NMOS loads, PMOS) around a routing channel. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks.
+The cell is 90.8 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` gives 13635 um2). The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks.
+
+The layout is mirror-symmetric about the cell's middle wherever a differential pair of nets is concerned:
+
+- The input pair is centred in the first-stage row, with the cascodes on either side. It sits in an n-well ring tied to VDD inside a substrate ring tied to VSS (gatra.primitives.rings.double_guard), and both rings are recorded in the GDS.
+- Above the channel, the PMOS load, the PMOS drivers and the NMOS sinks each have a row of their own and are centred on the middle. The common-mode amplifier's PMOS devices sit to the right of the load.
+- The router gives the second net of each pair (INN, OUTN, O1P) the mirror image of the first net's column at every pin, and then lengthens the shorter track until both nets have the same routed length to the nanometre. INP and INN share one row, next to the pair.
+- INP and INN are shielded from the pair's gate tracks to their Metal5 tracks: a VSS rail on Metal4 runs on each side of the Metal4 column, a cap closes each end, the rails meet the VSS track through Via4, and a VSS plate on Metal3 lies under the column where it crosses the two ring sides.
+
+Each shield, each ring and the bulk net of every device are records in the GDS, which `make check-rings` holds to the drawing.
+
+### Wiring capacitance
+
+Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082, whose OTA is that of commit bdb3681. After is commit 8f4968a.
+
+| net | before (fF) | after (fF) |
+|---|---|---|
+| INP | 10.51 | 9.14 |
+| INN | 8.27 | 8.69 |
+| OUTP | 60.13 | 60.05 |
+| OUTN | 70.08 | 54.82 |
+| O1P | 60.69 | 54.61 |
+| O1N | 59.27 | 60.10 |
+| INP - INN | +2.24 | +0.45 |
+| OUTP - OUTN | -9.95 | +5.23 |
+| O1P - O1N | +1.42 | -5.49 |
+
+Equal lengths did not give equal capacitance. Most of what is left comes from the tracks that run next to each net's track in the channel, which differ between the two nets of a pair. OUTP picks up 4.3 fF from CTAIL and 3.2 fF more from VDD than OUTN does, and O1N picks up 4.9 fF more from BP and 2.9 fF more from CMG1 than O1P does.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` on commit 49a1622, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv, and each run's run.log for ugf_mhz):
+From `signoff run signoff/nss_mdac.toml` on commit 8f4968a, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv, and each run's run.log for ugf_mhz):
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | ota_dc_gain (dB) | 66.3 | 68.8 | 60.4 | 68.7 | 62.0 | at least 54 |
-| ota_phase_margin (deg) | 61.8 | 61.8 | 65.4 | 58.6 | 62.4 | at least 45 |
-| ota_cm_phase_margin (deg) | 94.4 | 87.0 | 97.7 | 111.2 | 77.7 | at least 45 |
+| ota_phase_margin (deg) | 63.2 | 63.1 | 66.5 | 60.2 | 63.8 | at least 45 |
+| ota_cm_phase_margin (deg) | 96.3 | 88.7 | 100.1 | 90.3 | 80.6 | at least 45 |
 | ota_cm_error (mV) | 3.4 | 0.2 | 5.2 | 9.1 | 7.4 | at most 30 |
-| ugf_mhz, differential crossing (MHz) | 6.23 | 6.62 | 4.45 | 8.35 | 5.57 | no row |
+| ugf_mhz, differential crossing (MHz) | 6.22 | 6.61 | 4.44 | 8.36 | 5.56 | no row |
 
-ota_dc_gain_mc reads 66.10 dB to 66.44 dB over the 40 mismatch samples at tt (the same run). The crossing of 4.45 MHz at ss_hot is a time constant of 35.8 ns, just over the 35 ns of the settling budget, so the settling row of the MDAC will be tight at ss_hot.
+ota_dc_gain_mc reads 66.12 dB to 66.40 dB over the 40 mismatch samples at tt (the same run). Against the OTA of commit 49a1622 the differential margins rose by 1.1 to 1.6 degrees and the CM margins by 1.7 to 2.9 degrees at four corners, while at ff_cold the CM margin fell from 111.2 to 90.3 degrees. The gains and the common-mode errors stayed within 0.01 dB and 0.01 mV. The crossing of 4.44 MHz at ss_hot is a time constant of 35.9 ns, just over the 35 ns of the settling budget, so the settling row of the MDAC will be tight at ss_hot (doc/sizing.md puts the pair's gm at 0.99 of the gm bound at ss_hot with 1.7 uA).
 
-The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0`: 60.4 dB at ss_hot, margins 64.0 to 69.6 deg), while the CM margins drop from 97.6 to 113.0 deg on the schematic to 77.7 to 111.2 deg after extraction, mostly from wiring on the sense nodes.
+The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0` on commit 49a1622: 60.4 dB at ss_hot, margins 64.0 to 69.6 deg), while the CM margins drop from 97.6 to 113.0 deg on the schematic to 80.6 to 100.1 deg after extraction, mostly from wiring on the sense nodes.
 
 `python benches/ota/headroom.py` prints VDS - VDsat of every device at both output extremes (0.6 V differential) and every corner, on the schematic. At ss_hot the output PMOS and NMOS need 0.373 V of VDsat together, under the 0.40 V budget. The least margin is the cascode on the side whose output is high at ss_hot, at -53 mV: the first-stage stack has about 0.30 V between the tail and the first-stage output there, and the pair and cascode need 0.30 V of VDsat. The gain at ss_hot still meets its row.
 
@@ -47,5 +74,6 @@ The schematic gives nearly the same differential figures (`signoff sim signoff/n
 
 - The first stage's output common mode couples through the driver, CF and the summing nodes into the tail. At frequencies well below the clock this path is stronger than the load's own output conductance, which is why the loop bench holds the summing-node common mode below about 110 kHz, as the reset does in the MDAC (benches/ota/README.md).
 - The bypass caps are 100 fF each. The review's rule of about twice the sense-node capacitance would ask for more once the resistor body (about 146 fF per resistor in the kit's rhigh model, as gatra.sizing.cm_loops reads it, spread along the body) is counted. The CM margin is held by its row instead.
-- The router takes columns from the left end of each pin, so differential nets are wired unevenly (`signoff extract signoff/nss_mdac.toml ota` gave 60 fF of wiring on OUTP against 70 fF on OUTN, and 10.5 fF on INP against 8.3 fF on INN).
-- No shield tracks yet; Metal4 columns of other nets cross the pair's input tracks.
+- The differential nets have equal routed lengths but not equal capacitance (table above), because their neighbours in the channel differ.
+- The shields cover the input columns on Metal4 only. The Metal5 tracks of other nets still cross over each column between the pair and the INP and INN tracks, and INN's column crosses INP's own gate track on Metal3 right above its pin, where no plate fits.
+- The pair's substrate is tied only through the substrate under the n-well ring, because the double ring puts the n-well ring inside the substrate ring.

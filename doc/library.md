@@ -1,0 +1,70 @@
+# Library
+
+GATRA's generators draw matched structures on IHP SG13G2 with the kit's SG13_dev PCells, through the
+pip klayout module. Each generator is a function of typed parameters that returns one Tile: a klayout.db
+cell, the SPICE subcircuit it stands for, its pins on metal, and the records of its matched groups,
+rings, shields and bulk ties. The same call returns the same tile, and the cell's name is made from the
+parameters, so a tile used twice is drawn once.
+
+```python
+from gatra import kit
+from gatra.primitives import pairs
+
+layout = kit.new_layout()
+tile = pairs.mirror("nmos", ratio=4, width="1u", length="2u", dummies=1, layout=layout)
+tile.write_gds("mirror.gds")      # labels every port on its pin's metal in the top cell
+tile.write_spice("mirror.spice")  # the subcircuits, children first
+```
+
+## Sizes
+
+Sizes are strings such as "0.5u". Every size must lie on the kit's 5 nm drawing grid and reach the
+least value of the kit rule that bears on it. Any other size fails with an error that names the
+parameter, the value and the rule, for example `length=0.133u is off the 5 nm drawing grid (rule grid)`
+or `width=2.2u is under the 2.4u least side of rule TM1.a`. No size is snapped, so the subcircuit always
+states what is drawn.
+
+## Generators
+
+| generator | structure | ports |
+|---|---|---|
+| `mos.mos(kind, width, length, fingers, tap)` | fingered sg13_lv_nmos or sg13_lv_pmos, gate, source and drain strapped on Metal2, with its own tap | D G S B |
+| `pairs.abba_pair(kind, width, length, fingers, dummies, tap)` | two matched devices in the order A B B A with shared source and dummy units at the ends | DA DB GA GB S B |
+| `pairs.common_centroid(kind, width, length, fingers, rows, dummies, tap)` | two matched devices in an even number of rows alternating ABBA and BAAB | DA DB GA GB S B |
+| `pairs.mirror(kind, ratio, width, length, fingers, dummies, tap)` | a 1:ratio current mirror of identical units about one centroid | IN OUT S B |
+| `caps.mim(width, length, down)` | one cap_cmim, with both plates brought down to Metal2, Metal3 or Metal4 if asked | PLUS MINUS |
+| `caps.mim_array(unit, columns, rows, placement, names, pairs, centred, dummies)` | cap_cmim unit array with a dummy ring and a placement map | TOP, one port a capacitor, DUM |
+| `resistors.resistor(kind, width, length, segments, gap)` | rhigh or rppd in series segments with a substrate tap | PLUS MINUS B |
+| `resistors.resistor_string(kind, width, unit_length, ratios, dummies, gap)` | two or three resistors of equal units, interdigitated about one centroid, in a substrate ring | PLUS1 MINUS1 PLUS2 MINUS2 [PLUS3 MINUS3] B |
+| `rings.guard(tile, instances, kind, net)` | a ptap or ntap ring around placed instances of a tile, recorded | (the tile's) |
+| `rings.double_guard(tile, instances, ntap_net, ptap_net)` | an ntap ring inside a ptap ring, both recorded | (the tile's) |
+| `rings.guarded_mos(kind, width, length, fingers, double)` | one device without its own tap, in its rings | D G S B, and NW or SUB for a double ring |
+| `detour.detour(kind, width, length, fingers, reach, shield)` | two devices joined around a wall by the grid router, the joining net shielded | IN OUT, and VSS or VDD |
+
+The blocks (gatra/blocks) are built from a netlist description: each block writes its schematic from
+the same table of instances and nets that it places and routes, so LVS holds the drawing to it. The
+OTA is described in doc/ota.md.
+
+## Routing
+
+`route.Router` is the channel router of the blocks: each pin is lifted to a Metal4 column that runs
+straight to its net's Metal5 track. It can shield a net of one pin with quiet Metal4 rails, capped at
+both ends and joined to the quiet net's track, and it can route two nets as mirror images of each
+other at equal length. `route.GridRouter` routes pin to pin on a grid of Metal2 to Metal5 tracks
+around the shapes already drawn, with an optional shield in a reserved corridor and a quiet plate
+under crossings where the metal between is free.
+
+## Records and checks
+
+The GDS carries the records as cell and instance properties, and two checks read them back from any
+GDS without the library's help.
+
+| check | command | it fails |
+|---|---|---|
+| centroid | `python -m gatra.checks.centroid FILE.gds ...` (`make check-centroid`) | a matched group whose centroid lies more than 5 nm off its declared axis; every pair of units that a common-centroid selection uses together is a group of its own |
+| rings | `python -m gatra.checks.rings FILE.gds ...` (`make check-rings`) | a recorded ring whose diffusion or Metal1 is not one closed loop around what it guards, or lacks contacts on a side or corner; a shield that leaves part of a side or a free end of its net uncovered; a device whose bulk has no tap of its net in its own tile and no ring of its net around it |
+
+Both fail, and never pass, on a missing or garbled record, an unreadable GDS or a layer that the kit
+does not know. The primitive grid of signoff/tiles.toml (gatra/tiles.py) holds the generators to
+signoff's DRC, LVS and extraction at 47 sizes, with the three characterisation benches of
+benches/tiles/README.md.
