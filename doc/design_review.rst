@@ -121,8 +121,8 @@ These came up in our own runs and tests, not in a review of the plan.
      - tests/test_caps.py; mim_w2p4u_l2p4u in signoff/tiles.toml.
    * - L3
      - A device drawn without its substrate tie passes DRC and LVS, because the extraction makes the whole substrate one node. Sense resistor r2b with its tap left out and its bulk pin unrouted passed both.
-     - Every device tile records its bulk port, every tap is recorded, and every placed device records the net of its bulk. ``make check-rings`` requires a tap of that net in the device's own tile or above it, or a recorded ring of that net around it.
-     - [[fault]] r2b_untied in signoff/nss_mdac.toml, which must fail ``make check-rings``; tests/test_ring_check.py.
+     - Every device tile records its bulk port, every tap is recorded, and every placed device records the net of its bulk. ``make check-rings`` requires a tap of that net in the device's own tile or above it, or a recorded ring of that net around it, and it finds every transistor channel and resistor body in the GDS, so a device drawn without its record fails too.
+     - [[fault]] r2b_untied and bulk_record_dropped in signoff/nss_mdac.toml, which must fail ``make check-rings``; tests/test_ring_check.py.
    * - L4
      - An opened guard ring still passes DRC and LVS.
      - Each ring is recorded, and ``make check-rings`` requires its diffusion and its Metal1 to be one closed loop each around the devices it guards, with contacts on every side and corner.

@@ -5,7 +5,7 @@ import pytest
 
 from gatra import kit
 from gatra.checks import rings as check
-from gatra.primitives import rings
+from gatra.primitives import mos, rings
 from gatra.tile import Shield, Tap, Tile
 
 STRIP = rings.STRIP
@@ -276,6 +276,83 @@ def test_units_tied_by_their_tile_and_by_a_ring_above(tmp_path, capsys):
     ]
 
 
+# DEVICES WITHOUT A BULK RECORD
+def _kit_top():
+    layout = kit.new_layout()
+    return layout, _top(layout)
+
+
+def _insert(tile, cell, x, y):
+    tile.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+
+def _devices(path, capsys):
+    """The exit code, every line, and the device lines without the file name."""
+    code, lines = _run(path, capsys)
+    return code, lines, [line.replace(f" ({path})", "") for line in lines if line.split(" ")[1] == "device"]
+
+
+def test_transistor_through_recorded_tile_passes(tmp_path, capsys):
+    layout, top = _kit_top()
+    top.place(mos.mos("nmos", "1u", "0.13u", 1, layout=layout), 0, 0, name="m1")
+    top.tie("m1", {"B": "VSS"})
+    code, lines, devices = _devices(top.write_gds(tmp_path / "recorded.gds"), capsys)
+    assert code == 0 and lines[0].startswith("pass tie m1 in cell top") and not devices
+
+
+def test_transistor_straight_in_top_fails(tmp_path, capsys):
+    layout, top = _kit_top()
+    _insert(top, kit.pcell(layout, "nmos", w="1u", l="0.13u", ng="1"), 5000, 2000)
+    code, _, devices = _devices(top.write_gds(tmp_path / "bare.gds"), capsys)
+    assert code == 1
+    assert devices == ["FAIL device GatPoly over Activ at (5.405, 2.5) in cell top: no bulk record covers it"]
+
+
+@pytest.mark.parametrize("kind", ["rppd", "rhigh"])
+def test_resistor_without_record_fails(tmp_path, capsys, kind):
+    layout, top = _kit_top()
+    _insert(top, kit.pcell(layout, kind, w="0.5u", l="2u"), 3000, 0)
+    code, _, devices = _devices(top.write_gds(tmp_path / "resistor.gds"), capsys)
+    assert code == 1
+    assert devices == ["FAIL device PolyRes at (3.25, 1) in cell top: no bulk record covers it"]
+
+
+def test_mim_and_taps_are_no_devices(tmp_path, capsys):
+    layout, top = _kit_top()
+    _insert(top, kit.pcell(layout, "cmim", w="5u", l="5u"), 0, 0)
+    _insert(top, kit.pcell(layout, "ptap1", w="1u", l="1u"), 8000, 0)
+    _insert(top, kit.pcell(layout, "ntap1", w="1u", l="1u"), 8000, 3000)
+    _error(top.write_gds(tmp_path / "mim.gds"), capsys, "no device, and no ring, shield or bulk record in any cell")
+
+
+def test_only_the_unrecorded_device_is_reported(tmp_path, capsys):
+    layout, top = _kit_top()
+    top.place(mos.mos("nmos", "1u", "0.13u", 1, layout=layout), 0, 0, name="m1")
+    top.tie("m1", {"B": "VSS"})
+    block = Tile("block", layout, [])
+    _insert(block, kit.pcell(layout, "nmos", w="1u", l="0.13u", ng="1"), 0, 0)
+    top.place(block, 20000, 0, name="stray")
+    _insert(top, kit.pcell(layout, "cmim", w="5u", l="5u"), 0, 10000)
+    code, lines, devices = _devices(top.write_gds(tmp_path / "mixed.gds"), capsys)
+    assert code == 1
+    assert devices == ["FAIL device GatPoly over Activ at (20.405, 0.5) in cell block: "
+                       "no bulk record covers it, position in top cell top"]
+    assert lines[1].startswith("pass tie m1 in cell top")
+    assert lines[-1].startswith("rings FAIL: 1 of 2 items fail (0 rings, 0 shields, 1 tie, 1 device in 1 file)")
+
+
+@pytest.mark.parametrize("reach, passes", [(0, True), (5, False)])
+def test_diffusion_reaching_past_a_recorded_gate(tmp_path, capsys, reach, passes):
+    layout = _layout()
+    top = _top(layout)
+    top.place(_device(layout, tap=True), 0, 0, name="m1")
+    top.tie("m1", {"B": "VSS"})
+    top.box("Activ", db.Box(0, 900, 2000, 1000 + reach))
+    code, _, devices = _devices(top.write_gds(tmp_path / "reach.gds"), capsys)
+    assert (code == 0) is passes
+    assert devices == ([] if passes else ["FAIL device GatPoly over Activ at (1, 1.002) in cell top: no bulk record covers it"])
+
+
 # SHIELDS
 GAP = check.SHIELD_GAP["Metal2"]
 WIRE = db.Box(0, 0, 10000, 200)
@@ -402,7 +479,7 @@ def test_empty_gds(tmp_path, capsys):
 def test_gds_without_records(tmp_path, capsys):
     layout = _layout()
     top = _top(layout)
-    _error(top.write_gds(tmp_path / "plain.gds"), capsys, "no ring, shield or bulk record in any cell")
+    _error(top.write_gds(tmp_path / "plain.gds"), capsys, "no device, and no ring, shield or bulk record in any cell")
 
 
 def test_unreadable_and_missing_file(tmp_path, capsys):

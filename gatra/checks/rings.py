@@ -32,10 +32,10 @@ class RingCheckError(Exception):
 
 @dataclasses.dataclass
 class Result:
-    kind: str  # "ring", "shield" or "tie"
+    kind: str  # "ring", "shield", "tie" or "device"
     file: str
     cell: str  # the cell that holds the record, or that places the device
-    name: str  # ring instance, shielded net, or the device's instance path
+    name: str  # ring instance, shielded net, the device's instance path, or an unrecorded device shape
     passed: bool
     gap: int  # largest opening found, dbu (nm)
     text: str
@@ -680,11 +680,114 @@ def _levels(holder, net, up):
     return levels
 
 
+# DEVICES
+# A MOS channel is GatPoly over Activ (the kit's nmos and pmos PCells). The rppd and rhigh PCells draw
+# their body on PolyRes alone, with GatPoly only at the contact heads. Taps, rings and MIM capacitors
+# draw neither.
+DEVICES = {"GatPoly over Activ": ("GatPoly", "Activ"), "PolyRes": ("PolyRes",)}
+
+
+def _micron_text(value):
+    return f"{value * kit.DBU:.3f}".rstrip("0").rstrip(".")
+
+
+class Devices:
+    """Device shapes found from geometry, and the bulk-recorded instances that cover them."""
+
+    def __init__(self, layout, cells):
+        self.layout, self.cells = layout, cells
+        self.regions = {}
+
+    def formed(self, cell_index):
+        """{label: region} of the devices that the cell and its subcells form, in its coordinates."""
+        if cell_index not in self.regions:
+            cell = self.layout.cell(cell_index)
+            found = {}
+            for label, layers in DEVICES.items():
+                region = _flat(self.layout, cell, layers[0])
+                for layer in layers[1:]:
+                    if not region.is_empty():
+                        region &= _flat(self.layout, cell, layer)
+                found[label] = region.merged()
+            self.regions[cell_index] = found
+        return self.regions[cell_index]
+
+    def found(self):
+        return any(not region.is_empty() for top in self.layout.top_cells()
+                   for region in self.formed(top.cell_index()).values())
+
+    def covered(self, top):
+        """{label: region} of the devices formed inside a bulk-recorded instance, in top's coordinates."""
+        cover = {label: db.Region() for label in self.formed(top.cell_index())}
+
+        def walk(cell, trans):
+            for instance in cell.each_inst():
+                child = instance.cell_index
+                formed = self.formed(child)
+                if all(region.is_empty() for region in formed.values()):
+                    continue
+                for placement in instance.cell_inst.each_cplx_trans():
+                    into = trans * placement
+                    if self.cells[child].bulk is None:
+                        walk(self.layout.cell(child), into)
+                        continue
+                    for label, region in formed.items():
+                        cover[label] += region.transformed(into)
+
+        walk(top, db.ICplxTrans())
+        return cover
+
+    def seat(self, top, label, piece):
+        """The cell that a device (a Region in top's coordinates) sits in.
+
+        That is the deepest cell that forms it whole, or, when that cell places nothing (a PCell or a
+        stand-in device cell), the cell that places it.
+        """
+        cell, trans, parent = top, db.ICplxTrans(), None
+        while True:
+            local = piece.transformed(trans.inverted())
+            deeper = None
+            for instance in cell.each_overlapping_inst(local.bbox()):
+                formed = self.formed(instance.cell_index)[label]
+                if formed.is_empty():
+                    continue
+                for placement in instance.cell_inst.each_cplx_trans():
+                    if (local - formed.transformed(placement)).is_empty():
+                        deeper = (self.layout.cell(instance.cell_index), trans * placement)
+                        break
+                if deeper:
+                    break
+            if deeper is None:
+                break
+            parent = cell
+            cell, trans = deeper
+        if parent is not None and cell.child_instances() == 0:
+            return parent
+        return cell
+
+
+def _check_devices(path, devices):
+    results = []
+    for top in devices.layout.top_cells():
+        if devices.cells[top.cell_index()].bulk is not None:
+            continue
+        cover = devices.covered(top)
+        for label, region in devices.formed(top.cell_index()).items():
+            for polygon in (region - cover[label]).merged().each():
+                centre = polygon.bbox().center()
+                seat = devices.seat(top, label, db.Region(polygon))
+                name = f"{label} at ({_micron_text(centre.x)}, {_micron_text(centre.y)})"
+                text = "no bulk record covers it"
+                if seat.cell_index() != top.cell_index():
+                    text += f", position in top cell {top.name}"
+                results.append(Result("device", str(path), seat.name, name, False, 0, text))
+    return results
 
 
 # CHECK
 def check(path):
-    """Results of every ring, shield and bulk tie in the GDS at path; RingCheckError when it cannot be judged."""
+    """Results of every ring, shield and bulk tie in the GDS at path, and of every device that no bulk record
+    covers; RingCheckError when it cannot be judged."""
     path = Path(path)
     if not path.is_file():
         raise RingCheckError(f"{path}: no such file")
@@ -704,8 +807,9 @@ def check(path):
             raise RingCheckError(f"{path}: layer {info.layer}/{info.datatype} is no layer of the kit")
     try:
         cells = {cell.cell_index(): Cell(layout, cell) for cell in layout.each_cell()}
-        if not any(holder.rings or holder.shields or holder.bulk for holder in cells.values()):
-            raise RingCheckError("no ring, shield or bulk record in any cell")
+        devices = Devices(layout, cells)
+        if not any(holder.rings or holder.shields or holder.bulk for holder in cells.values()) and not devices.found():
+            raise RingCheckError("no device, and no ring, shield or bulk record in any cell")
         results = []
         for holder in cells.values():
             if not (holder.rings or holder.shields):
@@ -716,12 +820,13 @@ def check(path):
             for record in holder.shields:
                 results.append(_check_shield(path, holder, record, nets))
         results += _check_ties(path, layout, cells)
+        results += _check_devices(path, devices)
     except RingCheckError as error:
         raise RingCheckError(f"{path}: {error}") from None
     return worst_first(results)
 
 
-ORDER = {"ring": 0, "shield": 1, "tie": 2}
+ORDER = {"ring": 0, "shield": 1, "tie": 2, "device": 3}
 
 
 def worst_first(results):
@@ -742,7 +847,9 @@ def _count(number, noun):
 
 def summary(results):
     failed = [result for result in results if not result.passed]
-    counts = ", ".join(_count(sum(result.kind == kind for result in results), kind) for kind in ORDER)
+    # Only a device that no record covers becomes a result, so devices are counted only when one fails.
+    totals = {kind: sum(result.kind == kind for result in results) for kind in ORDER}
+    counts = ", ".join(_count(total, kind) for kind, total in totals.items() if total or kind != "device")
     files = _count(len({result.file for result in results}), "file")
     if failed:
         worst = failed[0]
@@ -753,7 +860,8 @@ def summary(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gatra.checks.rings",
-                                     description="Hold every guard ring, shield and bulk tie of a GDS to its records.")
+                                     description="Hold every guard ring, shield and bulk tie of a GDS to its records, "
+                                                 "and every MOS channel and resistor body to a bulk record.")
     parser.add_argument("gds", nargs="+", help="GDS files written by gatra.tile.Tile.write_gds")
     arguments = parser.parse_args(argv)
     try:

@@ -62,7 +62,7 @@ GDS without the library's help.
 | check | command | it fails |
 |---|---|---|
 | centroid | `python -m gatra.checks.centroid FILE.gds ...` (`make check-centroid`) | a matched group whose centroid lies more than 5 nm off its declared axis; every pair of units that a common-centroid selection uses together is a group of its own |
-| rings | `python -m gatra.checks.rings FILE.gds ...` (`make check-rings`) | a recorded ring whose diffusion or Metal1 is not one closed loop around what it guards, or lacks contacts on a side or corner; a shield that leaves part of a side or a free end of its net uncovered; a device whose bulk has no tap of its net in its own tile and no ring of its net around it |
+| rings | `python -m gatra.checks.rings FILE.gds ...` (`make check-rings`) | a recorded ring whose diffusion or Metal1 is not one closed loop around what it guards, or lacks contacts on a side or corner; a shield that leaves part of a side or a free end of its net uncovered; a device whose bulk has no tap of its net in its own tile and no ring of its net around it; a transistor channel or resistor body that no tile with a bulk record covers |
 
 Both fail, and never pass, on a missing or garbled record, an unreadable GDS or a layer that the kit
 does not know. The primitive grid of signoff/tiles.toml (gatra/tiles.py) holds the generators to
