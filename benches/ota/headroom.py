@@ -11,13 +11,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 125),
-}
+from gatra.spice import CORNERS
+
 SWING = 0.6  # differential output at each extreme, V (FS/2)
 OUTPUT_VDSAT = 0.40  # output PMOS plus output NMOS at ss_hot, V, for a linear +-0.3 V swing per side
 DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.I | re.M)
@@ -51,7 +46,7 @@ def devices(netlist):
 
 
 def deck(netlist, corner, swing, found):
-    mos, res, cap, vdd, temp = CORNERS[corner]
+    mos, res, cap, _, vdd, temp = CORNERS[corner]
     vectors = []
     for path, model in found:
         element = f"@n.{path}.n{model}"

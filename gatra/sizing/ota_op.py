@@ -8,20 +8,14 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from gatra import kit
+from gatra import kit, spice
 from gatra.sizing import cm_loops
 from gatra.sizing.nss import SizingError, number
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "spice" / "ota.spice"
 FIGURES_FILE = ROOT / "tests" / "cases" / "sizing_ota_op.toml"
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -40),
-    "ss_hot": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
-    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 125),
-}
+CORNERS = spice.CORNERS
 # every corner at the nominal bias, and ss_hot again at the low end that the speed rows run at
 RUNS = tuple((corner, 2e-6) for corner in CORNERS) + (("ss_hot", 1.7e-6),)
 PRINTED = ("gm_pair", "id_pair", "gm_load", "c_input", "idd", "out_cm")
@@ -80,7 +74,7 @@ def vector(device, unit, model, value):
 def deck(netlist, corner, ibias):
     if corner not in CORNERS:
         raise SizingError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    mos, res, cap, vdd, temperature = CORNERS[corner]
+    mos, res, cap, _, vdd, temperature = CORNERS[corner]
 
     def total(device, model, values, units):
         return " + ".join(vector(device, unit, model, value) for unit in units for value in values)
@@ -180,7 +174,7 @@ def measure(netlist_path=NETLIST, folder=ROOT / "build" / "sizing"):
     for corner, ibias in RUNS:
         run_folder = Path(folder) / f"{corner}_{ibias * 1e6:.1f}ua".replace(".", "p")
         output = ngspice(deck(netlist, corner, ibias), run_folder)
-        _, _, _, vdd, temperature = CORNERS[corner]
+        _, _, _, _, vdd, temperature = CORNERS[corner]
         runs.append(Run(corner=corner, ibias=ibias, vdd=vdd, temperature=temperature, **parse(output, corner)))
     return Figures(digest(netlist), miller(netlist), tuple(runs))
 
