@@ -19,20 +19,32 @@ The ota_loop bench runs 45 times in `signoff run signoff/nss_mdac.toml`: once at
 
 The 2-core column is the run of `.ci/run` below. The 6-core column is `taskset -c 2-7 signoff run signoff/nss_mdac.toml` in the working copy on the same commit, made while that CI run held cores 0 and 1. The cold corners take longer because their operating points need more iterations. At 40 points a decade the spec check took 823 s on 2 cores (an earlier run of the same kind on commit 388255a), so the sweep was halved; the known-answer test shows the margins move by about 0.01 degree and the crossing by 0.04 % at 20 points a decade.
 
+## Tile benches
+
+The three characterisation benches of signoff/tiles.toml run once at each of its three corners (tt, ss_cold, ff_hot), each an operating point or a short AC sweep on one extracted tile. Times are taken the same way as above, in the 2-core run below, so they include any wait for a free core after the deck was written.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mirror (seconds) | 15 | 15 | 2 |
+| caparray (seconds) | 1 | 2 | 1 |
+| rstring (seconds) | 1 | 0 | 0 |
+
+The spec check of tiles took 26.5 s in report.json, and DRC, LVS and PEX of the 47 cells 28 s each.
+
 ## One run of CI on two cores
 
-`env -i HOME=$(mktemp -d) PATH=... taskset -c 0,1 bash .ci/run` on a clean clone of commit 49a1622 passed in 9.8 minutes.
+`env -i HOME=$(mktemp -d) PATH=... taskset -c 0,1 bash .ci/run` on a clean clone of commit 8f68876 passed in 8.7 minutes.
 
 | step | minutes |
 |---|---|
 | packages (make and patch, already installed) | 0.0 |
 | tools | 0.0 |
-| venv and pip | 0.5 |
-| build | 0.0 |
-| make test | 9.2 |
+| venv and pip | 0.4 |
+| build (the OTA and the 47 tiles) | 0.1 |
+| make test | 8.2 |
 
-Inside make test, pytest took 16 s, DRC of cell ota 50 s, LVS and PEX 2 s each, the spec check 530 s and the Metal2 fault 5 s. The clone had no locked limits beside it, so signoff marked its lock check not applicable there; the run in the working copy compared the lock and passed.
+Inside make test, pytest took 23 s (403 tests), the centroid test and the ring check a few seconds, the nss_mdac run 414 s of spec check (the 45 ota_loop runs, whose times in that run were tt 23 s, ss_cold 36 s, ss_hot 27 s, ff_cold 32 s, ff_hot 15 s, and a median of 15 s over the 40 samples, 814 s in all), 36 s of DRC and 7 s for its five faults, and the tiles run about a minute. The clone had no locked limits beside it, so signoff marked its lock check not applicable there; the runs in the working copy compared the lock and passed.
 
 ## Still to time
 
-The MDAC's settling, gain, sndr and transitions benches and the bandgap's benches do not exist yet. The plan sets aside about 28 minutes on 2 cores for the whole nss_mdac configuration, and the OTA bench already takes 9 of them.
+The MDAC's settling, gain, sndr and transitions benches and the bandgap's benches do not exist yet. The plan sets aside about 28 minutes on 2 cores for the whole nss_mdac configuration, and the OTA bench already takes 7 of them.
