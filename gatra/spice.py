@@ -18,7 +18,7 @@ CORNERS = {
     "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.32, 125),
 }
 TIMEOUT = 300  # s, a guard against a hung run; every deck here finishes in a few seconds
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+FIGURE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.M)
 
 
 class SimulationError(Exception):

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gatra import kit
+from gatra import kit, tiles
 from gatra.primitives import caps
 from gatra.tile import NAME_ATTRIBUTE, read_groups
 
@@ -15,12 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "tiles" / "caparray.sp"
 SIGNOFF_SIM = ROOT / "tests" / "cases" / "caparray_signoff_sim.txt"
 
-DAC = ["S12S", "3SS4", "5SS6", "S78S"]
-DAC_NAMES = {"S": "CS", **{str(unit): f"D{unit}" for unit in range(1, 9)}}
-DAC_PAIRS = [(f"D{unit}", f"D{9 - unit}") for unit in range(1, 5)]
-UNITS = ["abcd", "efgh", "ijkl", "mnop"]
-UNIT_NAMES = {letter: f"U{index + 1}" for index, letter in enumerate("abcdefghijklmnop")}
-UNIT_PAIRS = [(f"U{unit}", f"U{17 - unit}") for unit in range(1, 9)]
+DAC, DAC_NAMES, DAC_PAIRS = tiles.DAC, tiles.DAC_NAMES, tiles.DAC_PAIRS
+UNITS, UNIT_NAMES, UNIT_PAIRS = tiles.UNITS, tiles.UNIT_NAMES, tiles.UNIT_PAIRS
 
 
 def sheet_ff(side_um):

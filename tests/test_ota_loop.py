@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from gatra import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ota" / "ota_loop.sp"
 BEHAVIOURAL = ROOT / "tests" / "cases" / "ota_behavioural.sp"
@@ -55,25 +57,7 @@ def parameters(text, keyword):
 
 
 def parse_figures(output):
-    figures = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if match is None or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"figure {name} has an unreadable value {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"figure {name} is not finite: {text!r}")
-        if name in figures:
-            raise ValueError(f"figure {name} is printed twice")
-        figures[name] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"figures missing from the deck's output: {', '.join(missing)}")
-    return figures
+    return spice.figures(output, FIGURES)
 
 
 def behavioural(**overrides):
@@ -184,7 +168,7 @@ def test_unmeasurable_cm_loop_prints_no_margin(tmp_path, overrides):
     output = run_deck(tmp_path, behavioural(**overrides))
 
     assert "no cm_pm_deg" in output
-    with pytest.raises(ValueError, match="missing.*cm_pm_deg"):
+    with pytest.raises(spice.SimulationError, match="missing.*cm_pm_deg"):
         parse_figures(output)
 
 
@@ -214,5 +198,5 @@ def test_parser_reads_figures():
     ("cm_pm_deg = 57.8693", "cm_pm_deg = 57.8693\ncm_pm_deg = 57.8693", "twice"),
 ])
 def test_parser_rejects_garbled_output(old, new, message):
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(spice.SimulationError, match=message):
         parse_figures(GOOD_OUTPUT.replace(old, new))
