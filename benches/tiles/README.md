@@ -2,7 +2,7 @@
 
 The three decks measure the characterisation rows of signoff/tiles.toml on the extracted netlists of
 three tiles of the primitive grid (gatra/tiles.py), each extracted with wire and contact resistance
-(parasitics = "rc"). `signoff run signoff/tiles.toml` gave the figures below at tt, ss_cold and ff_hot.
+(parasitics = "rc"). `signoff run signoff/tiles.toml` gave the figures below at tt, ss_cold and ff_hot, in the two-core CI run of commit 8f68876 (doc/ci_budget.md).
 
 | row | tile | worst | corner |
 |---|---|---|---|
