@@ -46,7 +46,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - A patch to a generator leaves the built views as they were, so signoff would not see the fault.
      - moderate
      - Each [[fault]] has a build command that remakes what its patch touches. The Metal2 short is drawn in the layout generator, not in the netlist description.
-     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml with build = "make ota", which the faults check shows failing lvs. The other faults are not built yet, and this one must also remake the MDAC GDS once that exists.
+     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml with build = "make ota", which the faults check shows failing lvs. The guard-ring fault of the specification is built as ring_opened, a command entry in signoff/nss_mdac.toml and signoff/tiles.toml whose build remakes the OTA or the tiles, and the two centroid patches exist on the grid's DAC array in signoff/tiles.toml. The tail, CF and MDAC centroid faults are not built yet, and the Metal2 short must also remake the MDAC GDS once that exists.
    * - 8
      - Swapping DAC units 3 and 4 leaves the group's centroid in place.
      - moderate
