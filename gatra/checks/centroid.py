@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import math
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gatra import kit
+from gatra.checks import command
 from gatra.tile import AXIS_ATTRIBUTE, GROUP_ATTRIBUTE, NAME_ATTRIBUTE
 
 LIMIT_NM = 5
@@ -228,20 +228,8 @@ def summary(results, limit=LIMIT_NM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gatra.checks.centroid",
-                                     description="Hold every matched group of a GDS to its declared axis.")
-    parser.add_argument("gds", nargs="+", help="GDS files written by gatra.tile.Tile.write_gds")
-    arguments = parser.parse_args(argv)
-    try:
-        results = check_files(arguments.gds)
-    except CentroidError as error:
-        print(f"centroid ERROR: {error}", file=sys.stderr)
-        print("centroid ERROR: nothing judged")
-        return 2
-    for result in results:
-        print(result.line())
-    print(summary(results))
-    return 0 if all(result.passed for result in results) else 1
+    description = "Hold every matched group of a GDS to its declared axis."
+    return command(argv, "centroid", description, check_files, summary, CentroidError)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import os
 import re
@@ -8,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gatra import kit
+from gatra.checks import command
 from gatra.tile import (BULK_ATTRIBUTE, NAME_ATTRIBUTE, NET_ATTRIBUTE, RING_ATTRIBUTE, SHIELD_ATTRIBUTE,
                         TAP_ATTRIBUTE)
 
@@ -859,21 +859,9 @@ def summary(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gatra.checks.rings",
-                                     description="Hold every guard ring, shield and bulk tie of a GDS to its records, "
-                                                 "and every MOS channel and resistor body to a bulk record.")
-    parser.add_argument("gds", nargs="+", help="GDS files written by gatra.tile.Tile.write_gds")
-    arguments = parser.parse_args(argv)
-    try:
-        results = check_files(arguments.gds)
-    except RingCheckError as error:
-        print(f"rings ERROR: {error}", file=sys.stderr)
-        print("rings ERROR: nothing judged")
-        return 2
-    for result in results:
-        print(result.line())
-    print(summary(results))
-    return 0 if all(result.passed for result in results) else 1
+    description = ("Hold every guard ring, shield and bulk tie of a GDS to its records, "
+                   "and every MOS channel and resistor body to a bulk record.")
+    return command(argv, "rings", description, check_files, summary, RingCheckError)
 
 
 if __name__ == "__main__":
