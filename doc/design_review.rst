@@ -131,3 +131,11 @@ These came up in our own runs and tests, not in a review of the plan.
      - A shield track that stops short of its net's end leaves the end of the net exposed, and no check of signoff sees it.
      - Each shielded net is recorded with its segments, and ``make check-rings`` requires quiet metal along both sides of every segment and a cap across each free end.
      - [[fault]] shield_short in signoff/nss_mdac.toml, where the rails stop one grid step short; tests/test_ring_check.py and tests/test_route.py.
+   * - L6
+     - A double ring around an nmos (w 2.7u, l 0.33u, 3 fingers) at a clearance of 0.35u broke NW.d six times in signoff DRC, while LVS, extraction and the ring check passed. The ring's n-well band reaches 240 nm (NW.e) inward of its diffusion and the device's Activ lies 85 nm inside its box, so 310 + 240 − 85 = 465 nm is the least clean clearance there. The grid held only 0.5u and never met it.
+     - ``rings.guard`` (and so ``double_guard`` and ``guarded_mos``) works out the least clearance from what the guarded instances draw near each side of their box and what the ring draws inward of its diffusion, over Act.b, Gat.d, Cnt.e, M1.b and M1.e for every ring, pSD.b, pSD.d, pSD.j and NW.f for a ptap ring, pSD.d for an ntap ring, and NW.b, NW.d and NW.f for an n-well band. A smaller clearance fails with the parameter, the least value and the rule. For the kit's devices the least values are 0.18u (M1.b) for an nmos in a ptap ring, 0.465u (NW.d) for an nmos in a double ring, and 0 for a pmos in a single or double ring.
+     - tests/test_rings.py. The four least-clearance cells of gatra/tiles.py are in signoff/tiles.toml and pass its DRC and LVS. One grid step under the least value, a probe (the check bypassed) failed DRC on M1.b at 0.175u and on NW.d at 0.46u.
+   * - L7
+     - The centroid test read each group from the members that carry its record. With the record deleted from one instance of the OTA's input pair, it reported group A as 3705 nm off its axis with 1 member, so it caught that case only because the remaining member lay off the axis. A member on the axis could lose its record unseen, and an instance that gained a record went unseen too.
+     - Each group's axis record in the GDS declares its member count (``gatra_axis=GROUP AXIS POSITION LAYER COUNT``), and ``make check-centroid`` fails when the drawing holds more or fewer members than declared. A record without a count, or with a count that is not a positive whole number, fails as garbled. The instance records already name the members, so the cell record holds only their number.
+     - tests/test_centroid.py, with a lost record of an on-axis member, one member too many, unequal counts in both orders and garbled counts. A probe that dropped or added each single group record in every GDS of ``make check-centroid`` (1081 edits) gave 1063 count failures and 18 errors for a group left with no member, and no pass.

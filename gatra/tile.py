@@ -8,7 +8,7 @@ from gatra import kit
 # GDS keeps only numbered properties, so each record is a "key=value" string under its own attribute number.
 GROUP_ATTRIBUTE = 1  # on an instance: "gatra_group=NAME[,NAME]"
 NAME_ATTRIBUTE = 2  # on an instance: "gatra_name=NAME"
-AXIS_ATTRIBUTE = 3  # on the tile's cell: "gatra_axis=GROUP AXIS POSITION LAYER;..." with POSITION in dbu
+AXIS_ATTRIBUTE = 3  # on the tile's cell: "gatra_axis=GROUP AXIS POSITION LAYER COUNT;..." with POSITION in dbu
 RING_ATTRIBUTE = 4  # on the cell: "gatra_ring=INSTANCE KIND NET LEFT,BOTTOM,RIGHT,TOP GUARDED,GUARDED;..."
 SHIELD_ATTRIBUTE = 5  # on the cell: "gatra_shield=NET QUIET NET_SEED QUIET_SEED SEGMENT SEGMENT ...;..."
 BULK_ATTRIBUTE = 6  # on a device tile's cell: "gatra_bulk=PORT KIND", its bulk port and ptap (substrate) or ntap (n-well)
@@ -175,6 +175,9 @@ class Tile:
         missing = [member for member in group.members if member not in self.instances]
         if missing:
             raise kit.KitError(f"group {group.name} names instances that tile {self.name} lacks: {', '.join(missing)}")
+        repeated = sorted({member for member in group.members if group.members.count(member) > 1})
+        if repeated:
+            raise kit.KitError(f"group {group.name} names {', '.join(repeated)} more than once")
         self.groups.append(group)
         for member in group.members:
             instance = self.instances[member]
@@ -186,7 +189,7 @@ class Tile:
         self.cell.set_property(AXIS_ATTRIBUTE, "gatra_axis=" + ";".join(
             f"{item.name} {item.axis} "
             + (f"{item.position.x},{item.position.y}" if item.axis == "point" else str(item.position))
-            + f" {item.layer}"
+            + f" {item.layer} {len(item.members)}"
             for item in self.groups))
 
     def add_ring(self, ring):
@@ -280,7 +283,8 @@ class Tile:
 
 
 def read_groups(path):
-    """{instance name: [group names]} and {group: (axis, position, layer)} from a GDS written by Tile.write_gds, top cell only."""
+    """{instance name: [group names]} and {group: (axis, position, layer, member count)} from a GDS written by
+    Tile.write_gds, top cell only."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -291,6 +295,7 @@ def read_groups(path):
             members[name.split("=", 1)[1]] = groups.split("=", 1)[1].split(",")
     text = top.property(AXIS_ATTRIBUTE)
     for item in (text.split("=", 1)[1].split(";") if text else []):
-        group, axis, position, measured = item.split()
-        axes[group] = (axis, tuple(int(value) for value in position.split(",")) if axis == "point" else int(position), measured)
+        group, axis, position, measured, count = item.split()
+        axes[group] = (axis, tuple(int(value) for value in position.split(",")) if axis == "point" else int(position),
+                       measured, int(count))
     return members, axes

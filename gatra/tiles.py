@@ -39,6 +39,11 @@ GRID = [
     (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True)),
     (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
     (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
+    # at the least clearance of each ring (rings.least_clearance)
+    (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.18u")),
+    (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0u")),
+    (rings.guarded_mos, dict(kind="nmos", width="2.7u", length="0.33u", fingers=3, double=True, clearance="0.465u")),
+    (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True, clearance="0u")),
     # ROUTED AROUND A WALL
     (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=True)),
     (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=False)),

@@ -137,9 +137,10 @@ def test_dac_groups_sit_on_their_centre(layout, tmp_path):
     assert sorted(axes) == sorted(["CS", "D1_D8", "D2_D7", "D3_D6", "D4_D5"])
     assert members["D3_0"] == ["D3_D6"] and members["CS_0"] == ["CS"]
     centres = _centroids(path)
-    for group, (axis, (x, y), layer) in axes.items():
+    for group, (axis, (x, y), layer, count) in axes.items():
         assert axis == "point" and layer == "MIM"
         inside = [centres[name] for name, groups in members.items() if group in groups]
+        assert len(inside) == count
         assert abs(sum(point[0] for point in inside) / len(inside) - x) <= 5
         assert abs(sum(point[1] for point in inside) / len(inside) - y) <= 5
 

@@ -78,8 +78,8 @@ def test_pair_groups(built):
                 members.setdefault(group, []).append(instance.bbox().center().x)
     assert sorted(members) == ["A", "B"] == sorted(axes)
     for group, xs in members.items():
-        axis, position, _ = axes[group].split()
-        assert axis == "x" and len(xs) == 2
+        axis, position, _, count = axes[group].split()
+        assert axis == "x" and len(xs) == int(count) == 2
         assert abs(sum(xs) / 2 - int(position)) <= 5
 
 

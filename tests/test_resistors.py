@@ -129,10 +129,11 @@ def test_string_records_and_groups(layout, tmp_path):
     members, axes = read_groups(path)
     assert sorted(axes) == ["r1", "r2", "r3"]
     assert sorted(name for name, groups in members.items() if groups == ["r3"]) == [f"R3_{index}" for index in range(8)]
-    for group, (axis, position, layer) in axes.items():
+    for group, (axis, position, layer, count) in axes.items():
         assert (axis, layer) == ("x", "PolyRes")
         centres = [_region(tile, "PolyRes", tile.instances[name]).bbox().center().x
                    for name, groups in members.items() if group in groups]
+        assert len(centres) == count
         assert abs(sum(centres) / len(centres) - position) <= 5
     ring = tile.rings[0]
     assert (ring.kind, ring.net) == ("ptap", "B")

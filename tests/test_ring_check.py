@@ -58,12 +58,12 @@ def _drop_contacts(tile, box):
         shapes.insert(kept_box)
 
 
-def _ringed(tmp_path, kind="ptap", net="VSS", tie="VSS", bulk="ptap", name="ringed.gds"):
+def _ringed(tmp_path, kind="ptap", net="VSS", tie="VSS", bulk="ptap", name="ringed.gds", clearance="0.5u"):
     layout = _layout()
     top = _top(layout)
     top.place(_device(layout, bulk=bulk), 0, 0, name="m1")
     top.tie("m1", {"B": tie})
-    ring = rings.guard(top, ["m1"], kind, net, name="guard")
+    ring = rings.guard(top, ["m1"], kind, net, clearance, name="guard")
     _join(top, net, ring)
     return layout, top, ring
 
@@ -236,7 +236,8 @@ def test_tap_record_without_drawn_tap_fails(tmp_path, capsys):
     ("ptap", "VDD", "ntap", "VDD", "it lies in ring guard of cell top, which is ptap VDD, not ntap VDD"),
 ])
 def test_device_in_wrong_ring_fails(tmp_path, capsys, kind, net, bulk, tie, message):
-    _, top, _ = _ringed(tmp_path, kind=kind, net=net, bulk=bulk, tie=tie)
+    # The n-well band around a device whose N+ Activ reaches its box needs NW.d + NW.e = 0.55u.
+    _, top, _ = _ringed(tmp_path, kind=kind, net=net, bulk=bulk, tie=tie, clearance="0.55u")
     code, lines = _run(top.write_gds(tmp_path / "wrong.gds"), capsys)
     assert code == 1
     [tie_line] = [line for line in lines if line.startswith("FAIL tie m1")]

@@ -112,11 +112,12 @@ def test_guard_places_and_records(tmp_path):
     assert [(result.kind, result.name, result.passed) for result in results] == [("ring", "guard", True), ("tie", "m1", True)]
 
 
-@pytest.mark.parametrize("bulk, holes", [("ptap", 1), ("ntap", 0)])
-def test_double_guard(bulk, holes):
+# The ptap-bulk device's N+ Activ reaches its box, so the n-well band needs NW.d + NW.e = 0.55u.
+@pytest.mark.parametrize("bulk, holes, clearance", [("ptap", 1, "0.55u"), ("ntap", 0, "0.5u")])
+def test_double_guard(bulk, holes, clearance):
     layout = _layout()
     top = _holder(layout, bulk)
-    inner, outer = rings.double_guard(top, ["m1"], "VDD", "VSS")
+    inner, outer = rings.double_guard(top, ["m1"], "VDD", "VSS", clearance=clearance)
     assert [(record.name, record.kind, record.net) for record in top.rings] == [
         ("guard_ntap", "ntap", "VDD"), ("guard_ptap", "ptap", "VSS")]
     assert len(_region(inner, "NWell").holes()) == holes
@@ -133,7 +134,10 @@ def test_double_guard(bulk, holes):
     (lambda top: rings.guard(top, "m1", "ptap", "VSS"), "list of instance names"),
     (lambda top: rings.guard(top, ["m1"], "ptap", "VSS", name="m1"), "already has an instance m1"),
     (lambda top: rings.guard(top, ["m1"], "ntap", "VDD", well="fill"), "would take in the ptap-bulk devices of m1"),
-    (lambda top: rings.double_guard(top, ["m1"], "VDD", "VSS", gap="0.475u"), "under the 0.48u least value of rules NW.e + NW.f"),
+    (lambda top: rings.double_guard(top, ["m1"], "VDD", "VSS", "0.55u", gap="0.475u"),
+     "under the 0.48u least value of rules NW.e + NW.f"),
+    (lambda top: rings.double_guard(top, ["m1"], "VDD", "VSS", clearance="0.545u"),
+     "clearance=0.545u of ring guard_ntap around m1 is under the 0.55u least value of rule NW.d"),
     (lambda top: rings.double_guard(top, ["m1"], "VDD", "SUB"), "ring net 'SUB' is no port"),
 ])
 def test_guard_bad_input(call, message):
@@ -165,3 +169,87 @@ def test_guarded_mos(tmp_path, kind, double, ports, names):
     results = check.check(tile.write_gds(tmp_path / f"{tile.name}.gds"))
     assert all(result.passed for result in results)
     assert [result.kind for result in results] == ["ring"] * len(names) + ["tie"]
+
+
+# LEAST CLEARANCE
+# Each least value is the one that signoff DRC passed in the grid's cells; one grid step under it failed DRC on
+# the rule named here for nmos (M1.b at 0.175u, NW.d at 0.46u).
+@pytest.mark.parametrize("kind, width, length, fingers, ring, well, least, rule", [
+    ("nmos", "1u", "0.13u", 1, "ptap", "fill", 180, "M1.b"),
+    ("nmos", "2.7u", "0.33u", 3, "ntap", "ring", 465, "NW.d"),
+    ("nmos", "20u", "1u", 20, "ntap", "ring", 465, "NW.d"),
+    ("pmos", "1u", "0.13u", 1, "ntap", "fill", 0, None),
+    ("pmos", "2u", "1u", 2, "ntap", "ring", 860, "NW.b"),
+])
+def test_least_clearance_of_devices(kind, width, length, fingers, ring, well, least, rule):
+    from gatra.primitives import mos
+
+    layout = kit.new_layout()
+    top = Tile("holder", layout, ["B"])
+    top.place(mos.mos(kind, width, length, fingers, tap=False, layout=layout), 0, 0, name="device")
+    assert rings.least_clearance(top, ["device"], ring, well) == (least, rule)
+
+
+@pytest.mark.parametrize("content, ring, well, least, rule", [
+    # a substrate tie inside an n-well band: NW.f + NW.e
+    ("Activ+pSD", "ntap", "ring", 480, "NW.f"),
+    # an n-well inside a ptap ring: NW.f against the ring's P+ diffusion
+    ("NWell", "ptap", "fill", 240, "NW.f"),
+    # pSD inside an ntap ring: pSD.d against its N+ diffusion
+    ("pSD", "ntap", "fill", 180, "pSD.d"),
+    # bare N+ Activ inside a ptap ring: its pSD reaches 30 nm inward
+    ("Activ", "ptap", "fill", 210, "Act.b"),
+])
+def test_least_clearance_of_shapes(content, ring, well, least, rule):
+    layout = _layout()
+    device = Tile("content", layout, [])
+    for layer in content.split("+"):
+        device.box(layer, db.Box(0, 0, 2000, 2000))
+    top = Tile("holder", layout, ["B"])
+    top.place(device, 0, 0, name="content")
+    assert rings.least_clearance(top, ["content"], ring, well) == (least, rule)
+
+
+# Activ against Metal1 in both orders, then a Metal1 line over 0.3 um wide
+@pytest.mark.parametrize("activ, metal, least, rule", [
+    (db.Box(0, 0, 4000, 4000), db.Box(0, 0, 200, 4000), R["activ_space"], "Act.b"),
+    (db.Box(100, 100, 3900, 3900), db.Box(0, 0, 200, 4000), R["metal1_space"], "M1.b"),
+    (db.Box(100, 100, 3900, 3900), db.Box(0, 0, 305, 4000), R["metal1_wide_space"], "M1.e"),
+])
+def test_least_clearance_takes_the_greatest(activ, metal, least, rule):
+    layout = _layout()
+    device = Tile("content", layout, [])
+    device.box("Metal2", db.Box(0, 0, 4000, 4000))  # sets the box, and no ring rule reads it
+    device.box("Activ", activ)
+    device.box("Metal1", metal)
+    top = Tile("holder", layout, ["B"])
+    top.place(device, 0, 0, name="content")
+    assert rings.least_clearance(top, ["content"], "ntap", "fill") == (least, rule)
+
+
+@pytest.mark.parametrize("kind, double, clearance, message", [
+    ("nmos", False, "0.175u", "clearance=0.175u of ring ring around device is under the 0.18u least value of rule M1.b"),
+    ("nmos", True, "0.46u", "clearance=0.46u of ring ring_ntap around device is under the 0.465u least value of rule NW.d"),
+])
+def test_guarded_mos_rejects_clearance_under_least(kind, double, clearance, message):
+    with pytest.raises(kit.KitError, match=re.escape(message)):
+        rings.guarded_mos(kind, "2.7u", "0.33u", 3, double=double, clearance=clearance, layout=kit.new_layout())
+
+
+def test_grid_holds_each_least_clearance():
+    from gatra import tiles
+
+    inner_ring = {("nmos", False): ("ptap", "fill"), ("nmos", True): ("ntap", "ring"),
+                  ("pmos", False): ("ntap", "fill"), ("pmos", True): ("ntap", "fill")}
+    at_least = set()
+    for generator, arguments in tiles.GRID:
+        if generator is not rings.guarded_mos:
+            continue
+        key = (arguments["kind"], arguments.get("double", False))
+        tile = generator(layout=kit.new_layout(), **arguments)
+        least, _ = rings.least_clearance(tile, ["device"], *inner_ring[key])
+        clearance = kit.parse_value(arguments.get("clearance", "0.5u")) / 1e-9
+        assert round(clearance) >= least
+        if round(clearance) == least:
+            at_least.add(key)
+    assert at_least == set(inner_ring)

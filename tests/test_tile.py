@@ -52,7 +52,7 @@ def test_labels_and_groups_in_gds(tmp_path):
     assert texts == ["A"]
     members, axes = read_groups(path)
     assert members == {"u0": ["pair", "left"], "u1": ["pair"]}
-    assert axes == {"pair": ("x", 1500, "GatPoly"), "left": ("x", 500, "GatPoly")}
+    assert axes == {"pair": ("x", 1500, "GatPoly", 2), "left": ("x", 500, "GatPoly", 1)}
     assert top.cell.shapes(kit.layer(layout, "Metal2.text")).is_empty()
 
 
@@ -61,6 +61,16 @@ def test_group_with_unknown_member_fails():
     top = Tile("top_missing", layout, ["A"])
     with pytest.raises(kit.KitError, match="lacks: u9"):
         top.add_group(Group("pair", ["u9"], "x", 0))
+
+
+def test_group_with_repeated_member_fails():
+    layout = kit.new_layout()
+    leaf = _leaf(layout)
+    top = Tile("top_repeated", layout, ["A"])
+    top.place(leaf, 0, 0, name="u0")
+    top.place(leaf, 2000, 0, name="u1")
+    with pytest.raises(kit.KitError, match="names u0 more than once"):
+        top.add_group(Group("pair", ["u0", "u1", "u0"], "x", 1500))
 
 
 def test_port_without_pin_fails(tmp_path):

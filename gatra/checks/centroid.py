@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -27,8 +28,10 @@ class Result:
     position: object  # dbu: an int for x and y, an (x, y) pair of ints for point
     layer: str
     members: list  # instance names
+    declared: int  # member count of the axis record
     centroid: tuple  # (x, y) in dbu, as Fractions
     offset_nm: float
+    within: bool  # centroid within the limit of the axis
     passed: bool
 
     def line(self):
@@ -39,8 +42,12 @@ class Result:
         else:
             declared = f"{self.axis} = {self.position}"
             found = f"{self.axis} = {_number(self.centroid[AXES.index(self.axis)])}"
+        if len(self.members) == self.declared:
+            count = f"{_count(self.declared, 'member')} as declared"
+        else:
+            count = f"{_count(len(self.members), 'member')} found but {self.declared} declared"
         return (f"{mark} {self.offset_nm:7.3f} nm  group {self.group} in cell {self.cell} ({self.file}): "
-                f"axis {declared}, centroid {found} dbu on {self.layer}, {len(self.members)} members")
+                f"axis {declared}, centroid {found} dbu on {self.layer}, {count}")
 
 
 def _number(value):
@@ -55,15 +62,15 @@ def _text(value, key, where):
 
 
 def _axis_record(cell):
-    """{group: (axis, position, layer)} from the cell's gatra_axis property."""
+    """{group: (axis, position, layer, member count)} from the cell's gatra_axis property."""
     where = f"cell {cell.name}"
     text = _text(cell.property(AXIS_ATTRIBUTE), "gatra_axis", where)
     axes = {}
     for item in text.split(";"):
         fields = item.split()
-        if len(fields) != 4:
-            raise CentroidError(f"{where}: garbled axis record {item!r}, expected 'GROUP AXIS POSITION LAYER'")
-        group, axis, position, layer = fields
+        if len(fields) != 5:
+            raise CentroidError(f"{where}: garbled axis record {item!r}, expected 'GROUP AXIS POSITION LAYER COUNT'")
+        group, axis, position, layer, count = fields
         if group in axes:
             raise CentroidError(f"{where}: group {group} appears twice in the axis record")
         if axis not in AXES:
@@ -77,7 +84,9 @@ def _axis_record(cell):
             raise CentroidError(f"{where}: group {group} has position {position!r}, expected {shape} in dbu")
         if layer not in kit.LAYERS:
             raise CentroidError(f"{where}: group {group} is measured on {layer!r}, which is no layer of the kit")
-        axes[group] = (axis, values if axis == "point" else values[0], layer)
+        if not re.fullmatch(r"[0-9]+", count) or int(count) == 0:
+            raise CentroidError(f"{where}: group {group} has member count {count!r}, expected a positive whole number")
+        axes[group] = (axis, values if axis == "point" else values[0], layer, int(count))
     return axes
 
 
@@ -100,9 +109,12 @@ def _members(cell):
         if name is None:
             raise CentroidError(f"{where}: member of {listed!r} has no gatra_name property")
         text = _text(listed, "gatra_group", where)
-        for group in text.split(","):
+        listed_groups = text.split(",")
+        for group in listed_groups:
             if not group or any(character in group for character in " ;="):
                 raise CentroidError(f"{where}: garbled group list {text!r}")
+            if listed_groups.count(group) > 1:
+                raise CentroidError(f"{where}: group list {text!r} names {group} twice")
             groups.setdefault(group, []).append((name, instance))
     return groups
 
@@ -150,7 +162,7 @@ def _check_cell(path, layout, cell, limit):
             raise CentroidError(f"{where}: group {group} is in the axis record but no instance belongs to it")
 
     results = []
-    for group, (axis, position, layer_name) in axes.items():
+    for group, (axis, position, layer_name, declared) in axes.items():
         layer = layout.find_layer(*kit.LAYERS[layer_name])
         total = [0, 0, 0]
         for name, instance in members[group]:
@@ -164,9 +176,10 @@ def _check_cell(path, layout, cell, limit):
         else:
             square = (centre[AXES.index(axis)] - position) ** 2
         dbu = Fraction(repr(layout.dbu)) * 1000  # nm per dbu
-        results.append(Result(str(path), cell.name, group, axis, position, layer_name,
-                              [name for name, _ in members[group]], centre,
-                              math.sqrt(square) * float(dbu), square * dbu ** 2 <= limit ** 2))
+        within = square * dbu ** 2 <= limit ** 2
+        names = [name for name, _ in members[group]]
+        results.append(Result(str(path), cell.name, group, axis, position, layer_name, names, declared, centre,
+                              math.sqrt(square) * float(dbu), within, within and len(names) == declared))
     return results
 
 
@@ -201,7 +214,8 @@ def check(path, limit=LIMIT_NM):
 
 
 def worst_first(results):
-    return sorted(results, key=lambda result: (-result.offset_nm, result.file, result.cell, result.group))
+    return sorted(results, key=lambda result: (result.passed, -result.offset_nm, result.file, result.cell,
+                                               result.group))
 
 
 def check_files(paths, limit=LIMIT_NM):
@@ -217,18 +231,23 @@ def _count(number, noun):
 
 def summary(results, limit=LIMIT_NM):
     failed = [result for result in results if not result.passed]
+    groups = _count(len(results), "group")
     cells = _count(len({(result.file, result.cell) for result in results}), "cell")
     files = _count(len({result.file for result in results}), "file")
-    worst = results[0]
+    worst = min(results, key=lambda result: (-result.offset_nm, result.file, result.cell, result.group))
     if failed:
-        verdict = f"FAIL: {len(failed)} of {_count(len(results), 'group')} in {cells} of {files} lie more than {limit} nm off"
+        off = sum(not result.within for result in failed)
+        miscounted = sum(len(result.members) != result.declared for result in failed)
+        verdict = (f"FAIL: {len(failed)} of {groups} in {cells} of {files} fail ({off} more than {limit} nm off "
+                   f"the axis, {miscounted} with more or fewer members than declared)")
     else:
-        verdict = f"pass: {_count(len(results), 'group')} in {cells} of {files} lie within {limit} nm of"
-    return f"centroid {verdict} their axes, worst {worst.offset_nm:.3f} nm (group {worst.group} in cell {worst.cell})"
+        verdict = (f"pass: {groups} in {cells} of {files} hold their declared member counts and lie within "
+                   f"{limit} nm of their axes")
+    return f"centroid {verdict}, worst {worst.offset_nm:.3f} nm (group {worst.group} in cell {worst.cell})"
 
 
 def main(argv=None):
-    description = "Hold every matched group of a GDS to its declared axis."
+    description = "Hold every matched group of a GDS to its declared axis and member count."
     return command(argv, "centroid", description, check_files, summary, CentroidError)
 
 

@@ -168,6 +168,78 @@ def _child(tile, instance):
     return next(child for child in tile.children if child.cell.cell_index() == instance.cell_index)
 
 
+# LEAST CLEARANCE
+# What a ring draws inside its diffusion (dbu inward): the ptap ring's pSD by pSD.c1, the n-well band by NW.e.
+REACH = {"Activ": 0, "Metal1": 0, "pSD": R["psd_enclosure"], "NWell": R["nwell_enclosure_nactiv"]}
+
+# (ring layer, content layer, space, rule) for each ring; a content layer is a drawn layer or one of the derived
+# layers of _contents. A wide Metal1 line takes M1.e instead of M1.b.
+SPACES = {
+    "all": [
+        ("Activ", "Activ", R["activ_space"], "Act.b"),
+        ("Activ", "GatPoly", R["poly_activ_space"], "Gat.d"),
+        ("Activ", "Cont", R["cont_poly_activ_space"], "Cnt.e"),
+        ("Metal1", "Metal1", R["metal1_space"], "M1.b"),
+        ("Metal1", "Metal1_wide", R["metal1_wide_space"], "M1.e"),
+    ],
+    "ptap": [
+        ("pSD", "nplus", R["psd_space_nactiv"], "pSD.d"),
+        ("pSD", "ngate", R["psd_space_ngate"], "pSD.j"),
+        ("pSD", "pSD", R["psd_space"], "pSD.b"),
+        ("Activ", "NWell", R["nwell_space_pactiv"], "NW.f"),
+    ],
+    ("ntap", "fill"): [
+        ("Activ", "pSD", R["psd_space_nactiv"], "pSD.d"),
+    ],
+    ("ntap", "ring"): [
+        ("Activ", "pSD", R["psd_space_nactiv"], "pSD.d"),
+        ("NWell", "nplus_outside", R["nwell_space_nactiv"], "NW.d"),
+        ("NWell", "ptie", R["nwell_space_pactiv"], "NW.f"),
+        ("NWell", "NWell", R["nwell_space"], "NW.b"),
+    ],
+}
+
+
+def _contents(tile, instances):
+    """{layer: region} of the named instances in tile coordinates, with the derived layers that SPACES names."""
+    layers = {}
+    for name in ("Activ", "pSD", "NWell", "GatPoly", "Metal1", "Cont"):
+        region = db.Region()
+        for instance_name in instances:
+            instance = tile.instances[instance_name]
+            child = _child(tile, instance)
+            region += db.Region(child.cell.begin_shapes_rec(kit.layer(tile.layout, name))).transformed(instance.cplx_trans)
+        layers[name] = region.merged()
+    # Lines wider than 0.3 um (M1.e): what survives a shrink by just over half of that
+    half = 150 + 1
+    layers["Metal1_wide"] = layers["Metal1"].sized(-half).sized(half) & layers["Metal1"]
+    layers["nplus"] = layers["Activ"] - layers["pSD"]
+    layers["ngate"] = (layers["GatPoly"] & layers["Activ"]) - layers["pSD"]
+    layers["nplus_outside"] = layers["nplus"] - layers["NWell"]
+    layers["ptie"] = (layers["Activ"] & layers["pSD"]) - layers["NWell"]
+    return layers
+
+
+def least_clearance(tile, instances, kind, well="fill"):
+    """(dbu, rule): the least clearance at which a kind ring around the named instances keeps every space rule.
+
+    The ring's diffusion starts clearance outside the instances' box grown to the grid, and what it draws inside
+    (REACH) must keep the space of SPACES to the nearest content shape on each side.
+    """
+    box = outward(_guarded_box(tile, instances))
+    layers = _contents(tile, instances)
+    least, rule = 0, None
+    for ring_layer, content, space, name in SPACES["all"] + SPACES[kind if kind == "ptap" else (kind, well)]:
+        if layers[content].is_empty():
+            continue
+        found = layers[content].bbox()
+        inset = min(found.left - box.left, found.bottom - box.bottom, box.right - found.right, box.top - found.top)
+        needed = space + REACH[ring_layer] - inset
+        if needed > least:
+            least, rule = needed, name
+    return -(-least // R["grid"]) * R["grid"], rule
+
+
 def guard(tile, instances, kind, net, clearance="0.5u", name=None, well=None):
     """Places a kind ring tied to port net of tile around the named instances, and records it.
 
@@ -190,7 +262,12 @@ def guard(tile, instances, kind, net, clearance="0.5u", name=None, well=None):
         well = "ring" if kind == "ntap" and "ptap" in inside else "fill"
     elif kind == "ntap" and well == "fill" and "ptap" in inside:
         raise kit.KitError(f"ring {name}: an n-well filled ring would take in the ptap-bulk devices of {', '.join(instances)}")
-    ring = guard_ring(kind, box, net, clearance, layout=tile.layout, well=well)
+    spacing = _clearance(clearance)
+    least, rule = least_clearance(tile, instances, kind, well)
+    if spacing < least:
+        raise kit.KitError(f"clearance={kit.length_text(spacing)} of ring {name} around {', '.join(instances)} is under "
+                           f"the {kit.length_text(least)} least value of rule {rule}")
+    ring = guard_ring(kind, box, net, spacing, layout=tile.layout, well=well)
     tile.place(ring, 0, 0, name=name)
     diffusion = db.Region(ring.cell.begin_shapes_rec(kit.layer(tile.layout, "Activ")))
     tile.add_ring(Ring(name, kind, net, diffusion.bbox(), list(instances)))

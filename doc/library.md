@@ -24,6 +24,14 @@ parameter, the value and the rule, for example `length=0.133u is off the 5 nm dr
 or `width=2.2u is under the 2.4u least side of rule TM1.a`. No size is snapped, so the subcircuit always
 states what is drawn.
 
+A ring placed by `rings.guard`, `rings.double_guard` or `rings.guarded_mos` also refuses a clearance under
+the least clean value for what it guards. That value comes from the shapes the guarded instances draw
+nearest each side of their box and from what the ring draws inward of its diffusion (pSD by 30 nm, an
+n-well band by NW.e), for example `clearance=0.46u of ring ring_ntap around device is under the 0.465u
+least value of rule NW.d`. For the kit's devices it is 0.18u for an nmos in a ptap ring (M1.b), 0.465u for
+an nmos in a double ring (NW.d), and 0 for a pmos in a single or a double ring. `rings.guard_ring` draws a
+ring around a bare box and cannot see what lies inside, so its caller keeps these spaces.
+
 ## Generators
 
 | generator | structure | ports |
@@ -61,7 +69,7 @@ GDS without the library's help.
 
 | check | command | it fails |
 |---|---|---|
-| centroid | `python -m gatra.checks.centroid FILE.gds ...` (`make check-centroid`) | a matched group whose centroid lies more than 5 nm off its declared axis; every pair of units that a common-centroid selection uses together is a group of its own |
+| centroid | `python -m gatra.checks.centroid FILE.gds ...` (`make check-centroid`) | a matched group whose centroid lies more than 5 nm off its declared axis, or whose members in the drawing are more or fewer than the count its axis record declares; every pair of units that a common-centroid selection uses together is a group of its own |
 | rings | `python -m gatra.checks.rings FILE.gds ...` (`make check-rings`) | a recorded ring whose diffusion or Metal1 is not one closed loop around what it guards, or lacks contacts on a side or corner; a shield that leaves part of a side or a free end of its net uncovered; a device whose bulk has no tap of its net in its own tile and no ring of its net around it; a transistor channel or resistor body that no tile with a bulk record covers |
 
 Both fail, and never pass, on a missing or garbled record, an unreadable GDS or a layer that the kit
