@@ -9,16 +9,27 @@ BLOCKS = {
 
 def build(out, names=None):
     out = Path(out)
-    for name in names or list(BLOCKS) + ["tiles"]:
+    for name in names or ["benches"] + list(BLOCKS) + ["tiles"]:
         if name == "tiles":
             build_tiles(out / "tiles")
             continue
+        if name == "benches":
+            build_benches(out / "benches")
+            continue
         if name not in BLOCKS:
-            raise SystemExit(f"unknown view {name}; known: {', '.join(BLOCKS)}, tiles")
+            raise SystemExit(f"unknown view {name}; known: benches, {', '.join(BLOCKS)}, tiles")
         tile = importlib.import_module(BLOCKS[name]).build()
         tile.write_gds(out / "gds" / f"{name}.gds")
         tile.write_spice(out / "spice" / f"{name}.spice")
         print(f"built {out}/gds/{name}.gds and {out}/spice/{name}.spice")
+
+
+def build_benches(out):
+    from gatra.blocks import capacitors
+
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "stage.inc").write_text(capacitors.spice_params())
+    print(f"built {out}/stage.inc")
 
 
 def build_tiles(out):

@@ -34,6 +34,9 @@ def header(corner):
             f".lib cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+
 def run(deck, folder=None):
     """ngspice's output of deck (text) in folder, or in a folder of its own; an error fails."""
     if folder is None:
@@ -46,7 +49,8 @@ def run(deck, folder=None):
         raise SimulationError(f"the kit's ngspice set-up is missing: {spiceinit}")
     shutil.copy(spiceinit, folder)
     (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    # Benches include $ROOT/build/..., which signoff sets to the project's root
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1", ROOT=str(ROOT))
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 env=environment, timeout=TIMEOUT)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from gatra import kit
-from gatra.blocks import ota
+from gatra import kit, spice
+from gatra.blocks import capacitors, ota
 from gatra.sizing import cm_loops
 from gatra.tile import Tile
 
@@ -80,10 +80,10 @@ def loop_deck(netlist):
 
 
 def bench():
-    """The bench's load on each output, from the deck's own parameters."""
+    """The bench's load on each output, from the stage's capacitor table that the deck includes."""
     text = DECK.read_text()
-    values = {name: kit.parse_value(value) for name, value in
-              re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", text, re.M).group(1))}
+    assert ".include $ROOT/build/benches/stage.inc" in text
+    values = capacitors.amplify_network()
     conductance = re.search(r"^bcmp \S+ \S+ i=(\S+?)\*", text, re.M).group(1)
     return cm_loops.Bench(c_load=values["c_load"], c_feedback=values["c_feedback"],
                           c_summing=values["c_sample"] + values["c_dac"], g_summing=kit.parse_value(conductance))
@@ -94,7 +94,7 @@ def ngspice(folder, name, text):
     shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=kit.KIT), timeout=120)
+                            env=dict(os.environ, PDK=kit.KIT, ROOT=str(spice.ROOT)), timeout=120)
     return result.stdout + result.stderr
 
 

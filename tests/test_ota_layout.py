@@ -67,8 +67,9 @@ def test_every_device_placed_once(built):
 
 def test_pair_groups(built):
     _, _, layout, _ = built
-    cell = layout.cell("abba_nmos_w8u_l0p5u_f4_d1_notap")
-    assert cell is not None
+    name = ota.tiles(kit.new_layout(), overrides=ota.LAYOUT_CHOICES)["pair"].name
+    cell = layout.cell(name)
+    assert cell is not None and name.endswith("_notap")
     axes = dict(item.split(" ", 1) for item in cell.property(AXIS_ATTRIBUTE).split("=", 1)[1].split(";"))
     members = {}
     for instance in cell.each_inst():

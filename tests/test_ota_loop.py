@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from gatra import spice
+from gatra.blocks import capacitors
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ota" / "ota_loop.sp"
@@ -75,8 +77,8 @@ def run_deck(folder, cell, corner="tt", extra=""):
     assert body != deck, "the deck does not end with .end"
     text = f"{body}\n.temp {temp}\n.param vdd={vdd}\n{extra}\n{cell}\n.end\n"
     (folder / "ota_loop.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "ota_loop.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "ota_loop.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=str(ROOT)), timeout=60)
     return result.stdout + result.stderr
 
 
@@ -95,7 +97,7 @@ def phase_margin(gain, first_pole, second_pole):
 def expected(overrides=None):
     model = parameters(BEHAVIOURAL.read_text(), ".subckt")
     model.update({name: spice_number(str(value)) for name, value in (overrides or {}).items()})
-    network = parameters(DECK.read_text(), ".param")
+    network = capacitors.amplify_network()
 
     # The 10 TOhm DC path moves the loop by under 1e-6 near crossover, so it is left out.
     beta = network["c_feedback"] / (network["c_feedback"] + network["c_sample"]

@@ -1,6 +1,7 @@
 OTA loop gains in the amplify-phase network
 
-.param c_sample=800f c_dac=400f c_feedback=200f c_load=100f r_dc=10T
+.include $ROOT/build/benches/stage.inc
+.param r_dc=10T
 .param ibias_current=2u
 
 * SUPPLIES AND BIAS
@@ -62,6 +63,9 @@ ishunt2 0 xota.cmg2 dc 0 ac 0
 op
 let cm_error_mv = 1000*abs(0.5*(v(outp)+v(outn)) - v(vcmo))
 echo "cm_error_mv = $&cm_error_mv"
+* vdd feeds the OTA's VDD pin and the IBIAS source
+let supply_ua = -1e6*i(vdd)
+echo "supply_ua = $&supply_ua"
 
 * DIFFERENTIAL LOOP, SERIES AND SHUNT INJECTION
 alter @vseriesp[acmag] = 1

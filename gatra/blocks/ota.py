@@ -20,25 +20,25 @@ PORTS = ("INP", "INN", "OUTP", "OUTN", "VCMO", "IBIAS", "VDD", "VSS")
 SENSE_LENGTH = "1500u"  # rhigh body of each sense resistor, about 4.9 MOhm at 0.5 um (0.42 um electrical)
 SENSE_SEGMENTS = 30
 BYPASS = "8u"  # side of each sense bypass cap_cmim, about 100 fF
-MILLER = "12u"  # side of each Miller cap_cmim, about 220 fF
+MILLER = dict(width="12u", length="18u")  # each Miller cap_cmim, about 325 fF
 SENSE = dict(kind="rhigh", width="0.5u", length=SENSE_LENGTH, segments=SENSE_SEGMENTS)
 
 # NETLIST
 # name: (generator, arguments, {tile port: net})
 DEVICES = {
     # first stage
-    "pair": (pairs.abba_pair, dict(kind="nmos", width="8u", length="0.5u", fingers=4, dummies=1),
+    "pair": (pairs.abba_pair, dict(kind="nmos", width="12u", length="0.5u", fingers=6, dummies=1),
              dict(DA="X1A", DB="X1B", GA="INP", GB="INN", S="TAIL", B="VSS")),
-    "cascode_a": (mos.mos, dict(kind="nmos", width="4u", length="0.5u", fingers=2),
+    "cascode_a": (mos.mos, dict(kind="nmos", width="6u", length="0.5u", fingers=3),
                   dict(D="O1N", G="CASN", S="X1A", B="VSS")),
-    "cascode_b": (mos.mos, dict(kind="nmos", width="4u", length="0.5u", fingers=2),
+    "cascode_b": (mos.mos, dict(kind="nmos", width="6u", length="0.5u", fingers=3),
                   dict(D="O1P", G="CASN", S="X1B", B="VSS")),
-    "load": (pairs.abba_pair, dict(kind="pmos", width="4u", length="1u", fingers=4),
+    "load": (pairs.abba_pair, dict(kind="pmos", width="6u", length="1u", fingers=6),
              dict(DA="O1N", DB="O1P", GA="CMG1", GB="CMG1", S="VDD", B="VDD")),
     # second stage
-    "driver": (pairs.abba_pair, dict(kind="pmos", width="10u", length="1u", fingers=10),
+    "driver": (pairs.abba_pair, dict(kind="pmos", width="12u", length="1u", fingers=12),
                dict(DA="OUTP", DB="OUTN", GA="O1N", GB="O1P", S="VDD", B="VDD")),
-    "sink": (pairs.abba_pair, dict(kind="nmos", width="8u", length="1u", fingers=8),
+    "sink": (pairs.abba_pair, dict(kind="nmos", width="10u", length="1u", fingers=10),
              dict(DA="OUTP", DB="OUTN", GA="VCMFB", GB="VCMFB", S="VSS", B="VSS")),
     "sink_ref": (mos.mos, dict(kind="nmos", width="1u", length="1u", fingers=1),
                  dict(D="VCMFB", G="VCMFB", S="VSS", B="VSS")),
@@ -52,7 +52,7 @@ DEVICES = {
     "icm": (mos.mos, dict(kind="pmos", width="1u", length="3u", fingers=1),
             dict(D="VCMFB", G="BP", S="VDD", B="VDD")),
     # bias from IBIAS
-    "bias": (pairs.mirror, dict(kind="nmos", ratio=4, width="1u", length="2u"),
+    "bias": (pairs.mirror, dict(kind="nmos", ratio=6, width="1u", length="2u"),
              dict(IN="IBIAS", OUT="TAIL", S="VSS", B="VSS")),
     "bias_feed": (mos.mos, dict(kind="nmos", width="1u", length="2u", fingers=1),
                   dict(D="BP", G="IBIAS", S="VSS", B="VSS")),
@@ -76,8 +76,8 @@ DEVICES = {
     "cb1b": (caps.mim, dict(width=BYPASS, length=BYPASS), dict(PLUS="CMS1", MINUS="O1P")),
     "cb2a": (caps.mim, dict(width=BYPASS, length=BYPASS), dict(PLUS="CMS2", MINUS="OUTP")),
     "cb2b": (caps.mim, dict(width=BYPASS, length=BYPASS), dict(PLUS="CMS2", MINUS="OUTN")),
-    "cc_a": (caps.mim, dict(width=MILLER, length=MILLER), dict(PLUS="O1N", MINUS="OUTP")),
-    "cc_b": (caps.mim, dict(width=MILLER, length=MILLER), dict(PLUS="O1P", MINUS="OUTN")),
+    "cc_a": (caps.mim, MILLER, dict(PLUS="O1N", MINUS="OUTP")),
+    "cc_b": (caps.mim, MILLER, dict(PLUS="O1P", MINUS="OUTN")),
 }
 
 
