@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan found ten faults before any design work, and one more (11) was found afterwards with a behavioural model of the stage. We keep one row per finding here, with the test or run that covers it. A cover marked "not built yet" belongs to a part that does not exist in the repository, and its row is in signoff/pending.
+The review of the plan found ten faults before any design work, and one more (11) was found afterwards with a behavioural model of the stage. The review of the change to 75 fF units added findings 16 and 17. We keep one row per finding here, with the test or run that covers it. A cover marked "not built yet" belongs to a part that does not exist in the repository, and its row is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - A noise-free SNDR loop reads about 2 dB high at ff_hot and can pass a stage that fails 66 dB.
      - serious
      - The loop adds white input-referred noise at a level taken at each corner from the measured capacitances and the OTA's noise.
-     - The noise relation exists (gatra.sizing.nss.input_noise, tabled in doc/sizing.md: 93.6 uVrms in band at 27 C, more than the plan's 78 uVrms, with the OTA's channel-noise factor taken as 1). The sndr bench, its pytest case and the transient-noise comparison are not built yet.
+     - The noise relation exists (gatra.sizing.nss.input_noise, tabled in doc/sizing.md: 76.4 uVrms in band at 27 C with 75 fF units, after 93.6 uVrms with 50 fF units, with the OTA's channel-noise factor taken as 1). The sndr bench, its pytest case and the transient-noise comparison are not built yet.
    * - 4
      - The loop and the transitions bench start with an empty CB and no delayed code. A loop model fell from about 78 dB to as little as 50 dB that way.
      - serious
@@ -65,8 +65,31 @@ The review of the plan found ten faults before any design work, and one more (11
    * - 11
      - Unshaped DAC unit mismatch with 25 fF units failed 66 dB in some draws, and no binding row applied mismatch to the SNDR.
      - serious
-     - 50 fF units and a new binding row sndr_mc over 40 mismatch samples.
+     - 50 fF units and a new binding row sndr_mc over 40 mismatch samples. Finding 16 later moved the unit to 75 fF.
      - Not built yet (row sndr_mc and the check of the loop's mismatch path).
+
+Review of the unit change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 25 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With 50 fF units (sigma 0.17 %) and the 93.6 uVrms of the sizing report, a behavioural model with 40 fixed-seed draws, common-centroid selection, 0.8 % gain error and 60 uVrms of reference noise gave a worst draw of 66.0 dB, one of 40 under 66 dB, before settling, the sampling curve and the OTA's static curve were added.
+     - serious
+     - 75 fF units with every capacitor scaled, in one table (gatra/blocks/capacitors.py) that the loop bench, the sizing and the MDAC read. The OTA is re-sized for the larger network, with Cc and gm1 about 1.5 times larger and the second stage grown with the load.
+     - ``signoff run signoff/nss_mdac.toml`` on commit c5c8810: all five OTA rows met in the 75 fF network after extraction at five corners and over 40 samples (gain 60.8 dB at ss_hot, 66.8 dB in the worst sample, margins 59.7 deg and 72.8 deg, CM error 7.1 mV), DRC, LVS and extraction passed and all five faults caught, and our row ota_supply_current at 47.4 uA at ff_hot with IBIAS 2.3 uA and VDD 1.2 V, against 52 uA. doc/sizing.md, regenerated for the table, puts the in-band noise at 76.4 uVrms at 27 C. Row sndr_mc, which holds the stage over mismatch, is not built yet.
+   * - 17
+     - Eight 75 fF units switching from VSS to VREFP kick the reference's 2 pF by 138 mV, and a buffer sized by its capacitor does not recover at 125 C. The end of the sample phase had no row.
+     - serious
+     - The buffer is sized by gm (at least 120 uS at ss_hot from a PTAT bias) with 2 pF to 2.5 pF of decoupling, the vref bench's DAC model returns its top plates with the OTA's time constant, and a row of our own holds the error at the end of the sample phase.
+     - Not built yet (bandgap and its vref bench).
 
 Cases from the second review
 ----------------------------
@@ -96,7 +119,7 @@ None of these is built yet, because the bandgap, the sndr bench and the MDAC do 
    * - 4
      - IBIAS_OUT never measured.
      - IBIAS_OUT is measured into an NMOS diode at every corner and over mismatch, with a project row, and the MDAC benches are driven with the current measured at that corner.
-     - Not built yet (bandgap, MDAC benches). The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 6.7 MHz to 6.2 MHz at tt and from 4.8 MHz to 4.4 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u`), which takes about 0.6 of the time constants left for settling.
+     - Not built yet (bandgap, MDAC benches). The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
 
 Cases found while building the library
 --------------------------------------

@@ -231,6 +231,11 @@ def test_worst_picks_smaller_margin(margins, loop):
 
 # MODEL ON A RECORDED OPERATING POINT
 
+# The case was recorded when the loop bench still held the 50 fF stage, so the model gets that network
+# rather than the capacitor table's.
+RECORDED_BENCH = cm_loops.Bench(c_load=100e-15, c_feedback=200e-15, c_summing=1.2e-12, g_summing=1e-6)
+
+
 @pytest.fixture
 def recorded():
     return (CASES / "ota_cm_schematic.spice").read_text(), (CASES / "ota_cm_op.txt").read_text()
@@ -238,7 +243,7 @@ def recorded():
 
 def test_model_on_recorded_case(recorded):
     netlist, output = recorded
-    hand = cm_loops.loops(cm_loops.read_operating_point(output), netlist)
+    hand = cm_loops.loops(cm_loops.read_operating_point(output), netlist, RECORDED_BENCH)
 
     # the figures of the recorded tt schematic, which the comparison above held against the deck
     assert hand["cm1"].low_db == pytest.approx(42.70, abs=0.01)

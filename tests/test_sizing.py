@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from gatra.sizing import nss, ota_op, report
+from gatra.blocks import capacitors
+from gatra.sizing import cm_loops, nss, ota_op, report
 from gatra.sizing.__main__ import main
 from gatra.sizing.nss import SizingError
 
@@ -119,6 +120,8 @@ def test_relaxed_constants_fail_when_the_suppression_covers_everything():
 def test_gm_bound_matches_a_hand_calculation():
     # 2 x 5.991465 x 320 fF / (0.13 x 500 ns)
     assert nss.gm_bound(5.991465, 320e-15, 0.13, 500e-9) == pytest.approx(58.99288e-6, rel=1e-6)
+    # the same with the architecture's 600 fF
+    assert nss.gm_bound(5.991465, 600e-15, 0.13, 500e-9) == pytest.approx(110.6117e-6, rel=1e-6)
     assert nss.tail_current(59e-6, 25) == pytest.approx(4.72e-6)
 
 
@@ -276,7 +279,9 @@ def test_unit_side_and_ratio_sigma_from_the_kit_figures():
     assert nss.unit_side(50e-15) == pytest.approx(5.720416e-6, rel=1e-6)
     # 1 %/5.7204 um x sqrt(1/16 + 1/4)
     assert nss.ratio_sigma(50e-15, 16, 4) == pytest.approx(9.772340e-4, rel=1e-5)
-    assert nss.ARCHITECTURE.ratio_mismatch() == pytest.approx(3 * 9.772340e-4 / math.sqrt(2), rel=1e-5)
+    # 1.5 s^2 + 0.16 s = 75 gives s = 7.017936 um, and 1 %/7.017936 um x sqrt(1/16 + 1/4)
+    assert nss.unit_side(75e-15) == pytest.approx(7.017936e-6, rel=1e-6)
+    assert nss.ARCHITECTURE.ratio_mismatch() == pytest.approx(3 * 7.965548e-4 / math.sqrt(2), rel=1e-5)
 
 
 # STAGE
@@ -286,14 +291,41 @@ def test_stage_file_holds_the_architectures_numbers():
     for field in dataclasses.fields(nss.Stage):
         assert getattr(stage, field.name) == pytest.approx(getattr(nss.ARCHITECTURE, field.name), rel=1e-12)
     assert stage.bits == pytest.approx(math.log2(400))
-    assert stage.network_load == pytest.approx(274e-15)
+    # 100 fF of the next stage and 300 fF x (1 - 0.13)
+    assert stage.network_load == pytest.approx(361e-15)
+
+
+def test_architecture_takes_its_capacitors_from_the_table():
+    stage, network = nss.ARCHITECTURE, capacitors.amplify_network()
+    assert stage.c_sample == network["c_sample"] == capacitors.farads("CA") + capacitors.farads("CB1")
+    assert stage.c_dac == network["c_dac"] == capacitors.farads("CDAC")
+    assert stage.c_feedback == network["c_feedback"] == capacitors.farads("CF")
+    assert stage.c_unit == network["c_unit"] == capacitors.UNIT
+    assert stage.c_next == network["c_load"] == capacitors.NEXT_STAGE
+    assert stage.c_sample / stage.c_unit == 16 and stage.c_feedback / stage.c_unit == 4
+    bench = cm_loops.Bench()
+    assert (bench.c_load, bench.c_feedback) == (network["c_load"], network["c_feedback"])
+    assert bench.c_summing == network["c_sample"] + network["c_dac"]
+
+
+def test_architecture_follows_a_changed_unit(monkeypatch):
+    monkeypatch.setattr(capacitors, "UNIT", 50e-15)
+    stage = nss.architecture()
+    assert (stage.c_sample, stage.c_dac, stage.c_feedback) == pytest.approx((800e-15, 400e-15, 200e-15))
+    assert stage.c_unit == 50e-15
+
+
+def test_architecture_refuses_a_table_off_the_gain(monkeypatch):
+    monkeypatch.setitem(capacitors.UNITS, "CF", 5)
+    with pytest.raises(SizingError, match="CS/CF = 3.2"):
+        nss.architecture()
 
 
 @pytest.mark.parametrize("name, message", [
     ("negative_osr", "OSR must be 1 or more, got -6"),
     ("order_zero", "order L must be 1 or more, got 0"),
     ("missing_beta", "missing parameter beta"),
-    ("garbled_value", "parameter c_sample: garbled value '800ff'"),
+    ("garbled_value", "parameter c_sample: garbled value '1200ff'"),
     ("not_toml", "is not valid TOML"),
 ])
 def test_garbled_stage_files_fail_with_a_clear_error(name, message):
@@ -304,7 +336,7 @@ def test_garbled_stage_files_fail_with_a_clear_error(name, message):
 def test_stage_rejects_inconsistent_gain_unknown_and_missing_files(tmp_path):
     values = dataclasses.asdict(nss.ARCHITECTURE)
     with pytest.raises(SizingError, match="CS/CF = 5"):
-        nss.stage_from(dict(values, c_sample=1000e-15))
+        nss.stage_from(dict(values, c_sample=1500e-15))
     with pytest.raises(SizingError, match="unknown parameter colour"):
         nss.stage_from(dict(values, colour="red"))
     with pytest.raises(SizingError, match="longer than the period"):
@@ -454,6 +486,22 @@ def test_doc_holds_the_current_report():
 def test_report_fails_on_missing_figures(tmp_path):
     with pytest.raises(SizingError, match="cannot read OTA figures"):
         report.build(figures_path=tmp_path / "absent.toml")
+
+
+def test_every_loop_bench_run_has_an_operating_point():
+    figures = ota_op.load()
+    assert report.SLOW in report.LOOP_BENCH
+    for corner, ibias in report.LOOP_BENCH:
+        assert figures.run(corner, ibias).corner == corner
+
+
+def test_report_fails_without_the_operating_point_of_a_loop_bench_run(tmp_path):
+    text = ota_op.FIGURES_FILE.read_text()
+    start = text.index('[[run]]\ncorner = "ss_hot"\nibias = 1.7e-06')
+    path = tmp_path / "figures.toml"
+    path.write_text(text[:start])
+    with pytest.raises(SizingError, match="no run at ss_hot with IBIAS 1.70 uA"):
+        report.build(figures_path=path)
 
 
 def test_command_line_writes_the_report_and_exits_on_its_checks(tmp_path):

@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from gatra import kit
+from gatra.blocks import capacitors
 
 # KIT FIGURES
 # Typical corner at 27 C, from the kit's resistors_mod.lib, cornerRES.lib and cornerCAP.lib. The rhigh
@@ -35,15 +36,16 @@ PASSIVE_NODES = {"o1n": "o1", "o1p": "o1", "outp": "out", "outn": "out",
                  "cms1": "cms1", "cms2": "cms2", "cmg1": "rs1", "cmg2": "rs2"}
 NODES = ("o1", "out", "cms1", "rs1", "cmg1", "cms2", "rs2", "cmg2", "cd1", "vcmfb", "sum", "tail")
 BREAKS = {"cm1": ("rs1", "cmg1"), "cm2": ("rs2", "cmg2")}  # loop: (driving side, driven side)
+STAGE = capacitors.amplify_network()
 
 
 @dataclasses.dataclass
 class Bench:
     """Each output of the loop bench: c_load to ground, and c_feedback to a summing node that holds
     c_summing and a common-mode conductance g_summing to the quiet node."""
-    c_load: float = 100e-15
-    c_feedback: float = 200e-15
-    c_summing: float = 1.2e-12
+    c_load: float = STAGE["c_load"]
+    c_feedback: float = STAGE["c_feedback"]
+    c_summing: float = STAGE["c_sample"] + STAGE["c_dac"]
     g_summing: float = 1e-6
 
 

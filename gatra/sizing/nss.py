@@ -7,6 +7,7 @@ import numpy as np
 from scipy.integrate import quad
 
 from gatra import kit
+from gatra.blocks import capacitors
 from gatra.sizing import cm_loops
 
 BOLTZMANN = 1.380649e-23
@@ -368,10 +369,25 @@ class Stage:
         return sigmas * ratio_sigma(self.c_unit, *units) / math.sqrt(2)
 
 
-ARCHITECTURE = Stage(
-    sample_rate=2e6, amplify_time=250e-9, osr=6, order=1, levels=9, gain=4,
-    c_sample=800e-15, c_dac=400e-15, c_feedback=200e-15, c_unit=50e-15, beta=0.13, c_next=100e-15, load=320e-15,
-    full_scale=1.2, signal_dbfs=-1, settling_error=0.0025, gain_error=0.02, dc_gain_db=54, sndr_db=66)
+# The architecture's OTA section puts the output load at about 600 fF per side: the network of the
+# capacitor table, the output sense resistors' bypass caps, the rhigh bodies and wiring.
+LOAD = 600e-15
+# Below the 0.141 of the capacitors and the pair's input, to leave room for the summing node's switches
+# and wiring, which are not built yet.
+BETA = 0.13
+
+
+def architecture():
+    """The architecture's stage, its capacitors taken from gatra.blocks.capacitors."""
+    network = capacitors.amplify_network()
+    return Stage(
+        sample_rate=2e6, amplify_time=250e-9, osr=6, order=1, levels=9, gain=4,
+        c_sample=network["c_sample"], c_dac=network["c_dac"], c_feedback=network["c_feedback"],
+        c_unit=network["c_unit"], beta=BETA, c_next=network["c_load"], load=LOAD,
+        full_scale=1.2, signal_dbfs=-1, settling_error=0.0025, gain_error=0.02, dc_gain_db=54, sndr_db=66)
+
+
+ARCHITECTURE = architecture()
 
 COUNTS = ("order", "levels")
 

@@ -5,13 +5,13 @@ osr = 6
 order = 1
 levels = 9
 gain = 4
-c_sample = "800f"
-c_dac = "400f"
-c_feedback = "200f"
-c_unit = "50f"
+c_sample = "1200f"
+c_dac = "600f"
+c_feedback = "300f"
+c_unit = "75f"
 beta = 0.13
 c_next = "100f"
-load = "320f"
+load = "600f"
 full_scale = 1.2
 signal_dbfs = -1
 settling_error = 0.0025

@@ -14,16 +14,20 @@ The OTA is a two-stage Miller amplifier. The first stage is a half-telescopic NM
 
 ## Circuit
 
-- IBIAS sets a 1:4 NMOS mirror (8 uA tail) and 1 uA branches for the CM amplifier's tail and the PMOS bias. The PMOS bias feeds 1 uA into a diode above the tail node, whose gate voltage (casn) biases the cascodes, so the pair's drain-source voltage follows the input common mode.
-- First stage: pair 8u/0.5u per side (ABBA, one dummy at each end, in a ptap guard ring), cascodes 4u/0.5u, PMOS loads 4u/1u. By ratio each side carries 3.5 uA (the tail's 8 uA less the 1 uA of the cascode-bias diode). The load gates sit at the midpoint cms1 of two rhigh sense resistors across the first-stage outputs.
-- Second stage: PMOS drivers 10u/1u, 2.5 times the load, so 8.75 uA per side by ratio. NMOS loads 8u/1u take their gates from vcmfb.
-- Output common mode: the outputs are sensed by two more rhigh resistors (midpoint cms2). A small NMOS pair compares cms2 with VCMO, and its current is mirrored into the diode at vcmfb, together with the trim current Icm from a 1u/3u PMOS on the bias line (a third of the 1 uA reference's W/L). The NMOS loads mirror that diode eight times.
-- Each sense resistor is 1500 um of rhigh at 0.5 um (1360 ohm/sq over the 0.42 um electrical width gives 4.9 MOhm), in 30 segments, bypassed by an 8u x 8u cap_cmim (1.5 fF/um2 gives 96 fF plus the perimeter). The Miller caps are 12u x 12u (about 218 fF), with the bottom plate on the output.
+- IBIAS sets a 1:6 NMOS mirror (12 uA tail) and 1 uA branches for the CM amplifier's tail and the PMOS bias. The PMOS bias feeds 1 uA into a diode above the tail node, whose gate voltage (casn) biases the cascodes, so the pair's drain-source voltage follows the input common mode.
+- First stage: pair 12u/0.5u per side (ABBA, one dummy at each end, in the guard rings below), cascodes 6u/0.5u, PMOS loads 6u/1u. By ratio each side carries 5.5 uA (the tail's 12 uA less the 1 uA of the cascode-bias diode), and the operating point at tt gives 5.3 uA and gm1 = 132 uS (tests/cases/sizing_ota_op.toml). The load gates sit at the midpoint cms1 of two rhigh sense resistors across the first-stage outputs.
+- Second stage: PMOS drivers 12u/1u, twice the load, so 11 uA per side by ratio. NMOS loads 10u/1u take their gates from vcmfb.
+- Output common mode: the outputs are sensed by two more rhigh resistors (midpoint cms2). A small NMOS pair compares cms2 with VCMO, and its current is mirrored into the diode at vcmfb, together with the trim current Icm from a 1u/3u PMOS on the bias line (a third of the 1 uA reference's W/L). The NMOS loads mirror that diode ten times.
+- Each sense resistor is 1500 um of rhigh at 0.5 um (1360 ohm/sq over the 0.42 um electrical width gives 4.9 MOhm), in 30 segments, bypassed by an 8u x 8u cap_cmim (1.5 fF/um2 gives 96 fF plus the perimeter). The Miller caps are 12u x 18u (about 326 fF), with the bottom plate on the output. They keep the 12 um width of the earlier 12u x 12u caps, so that the columns of the routing above them stay where they were.
 - A small rppd sits in each CM loop between the sense midpoint and the gates it drives (rs1, 5 kOhm, cms1 to cmg1; rs2, 20 kOhm, cms2 to cmg2). It puts its pole above 1 GHz and gives the loop bench a branch whose current it can read, so that both CM loops can be probed on the extracted netlist.
+
+### Sizing for 75 fF units
+
+The OTA was first sized for 50 fF capacitor units (Cc 218 fF, gm1 84 uS, 29.8 uA at tt). With 75 fF units every capacitor of the stage grew by 1.5 (doc/nss_mdac.md, Capacitors), so the OTA's share of the noise, kT·n/(β·Cc), had to fall with them. Cc and gm1 both grew by about 1.5, which keeps the loop crossing β·gm1/(2π·Cc) where it was. The tail went from 8 uA to 12 uA and the pair, cascodes and loads grew with it at the same current density. The second stage drives about twice the load, but the larger Cc splits the poles further, so its current grew only from 8.75 uA to 11 uA per side (drivers from 10u to 12u, NMOS loads from 8u to 10u, which keeps the mirror ratio of the output CM loop at the new current). The in-band noise of the stage comes to 76.4 uVrms at 27 C in doc/sizing.md, against 93.6 uVrms with 50 fF units.
 
 ## Layout
 
-The cell is 90.8 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` gives 13635 um2). The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks.
+The cell is 102.2 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` on commit c5c8810 gives 15354 um2). The six-fold bias mirror now reaches past the right edge of the resistors, which accounts for most of the growth from 13635 um2. The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks.
 
 The layout is mirror-symmetric about the cell's middle wherever a differential pair of nets is concerned:
 
@@ -36,39 +40,46 @@ Each shield, each ring and the bulk net of every device are records in the GDS, 
 
 ### Wiring capacitance
 
-Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082, whose OTA is that of commit bdb3681. After is commit 8f4968a.
+Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082 (the OTA of commit bdb3681), 50 fF is commit 8f4968a, the last OTA sized for 50 fF units, and now is commit c5c8810.
 
-| net | before (fF) | after (fF) |
-|---|---|---|
-| INP | 10.51 | 9.14 |
-| INN | 8.27 | 8.69 |
-| OUTP | 60.13 | 60.05 |
-| OUTN | 70.08 | 54.82 |
-| O1P | 60.69 | 54.61 |
-| O1N | 59.27 | 60.10 |
-| INP - INN | +2.24 | +0.45 |
-| OUTP - OUTN | -9.95 | +5.23 |
-| O1P - O1N | +1.42 | -5.49 |
+| net | before (fF) | 50 fF (fF) | now (fF) |
+|---|---|---|---|
+| INP | 10.51 | 9.14 | 11.62 |
+| INN | 8.27 | 8.69 | 11.16 |
+| OUTP | 60.13 | 60.05 | 65.44 |
+| OUTN | 70.08 | 54.82 | 63.91 |
+| O1P | 60.69 | 54.61 | 60.17 |
+| O1N | 59.27 | 60.10 | 67.04 |
+| INP - INN | +2.24 | +0.45 | +0.46 |
+| OUTP - OUTN | -9.95 | +5.23 | +1.54 |
+| O1P - O1N | +1.42 | -5.49 | -6.87 |
 
-Equal lengths did not give equal capacitance. Most of what is left comes from the tracks that run next to each net's track in the channel, which differ between the two nets of a pair. OUTP picks up 4.3 fF from CTAIL and 3.2 fF more from VDD than OUTN does, and O1N picks up 4.9 fF more from BP and 2.9 fF more from CMG1 than O1P does.
+Equal lengths did not give equal capacitance. Most of what is left comes from the tracks that run next to each net's track in the channel, which differ between the two nets of a pair. At commit 8f4968a OUTP picked up 4.3 fF from CTAIL and 3.2 fF more from VDD than OUTN did, and O1N picked up 4.9 fF more from BP and 2.9 fF more from CMG1 than O1P did. The split at commit c5c8810 was not broken down by neighbour.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` on commit 8f4968a, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv, and each run's run.log for ugf_mhz):
+From `signoff run signoff/nss_mdac.toml` on commit c5c8810, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv, and each run's run.log for ugf_mhz). The rows run at IBIAS 2 uA, and ota_supply_current at IBIAS 2.3 uA and VDD 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ota_dc_gain (dB) | 66.3 | 68.8 | 60.4 | 68.7 | 62.0 | at least 54 |
-| ota_phase_margin (deg) | 63.2 | 63.1 | 66.5 | 60.2 | 63.8 | at least 45 |
-| ota_cm_phase_margin (deg) | 96.3 | 88.7 | 100.1 | 90.3 | 80.6 | at least 45 |
-| ota_cm_error (mV) | 3.4 | 0.2 | 5.2 | 9.1 | 7.4 | at most 30 |
-| ugf_mhz, differential crossing (MHz) | 6.22 | 6.61 | 4.44 | 8.36 | 5.56 | no row |
+| ota_dc_gain (dB) | 67.0 | 69.3 | 60.8 | 69.5 | 63.2 | at least 54 |
+| ota_phase_margin (deg) | 62.8 | 62.8 | 66.3 | 59.7 | 63.4 | at least 45 |
+| ota_cm_phase_margin (deg) | 93.6 | 105.2 | 94.6 | 110.0 | 72.8 | at least 45 |
+| ota_cm_error (mV) | 1.5 | 1.7 | 6.8 | 7.1 | 5.1 | at most 30 |
+| ota_supply_current (uA) | 43.8 | 40.2 | 44.3 | 44.1 | 47.4 | at most 52 |
+| ugf_mhz, differential crossing (MHz) | 6.78 | 7.16 | 4.80 | 9.16 | 6.09 | no row |
 
-ota_dc_gain_mc reads 66.12 dB to 66.40 dB over the 40 mismatch samples at tt (the same run). Against the OTA of commit 49a1622 the differential margins rose by 1.1 to 1.6 degrees and the CM margins by 1.7 to 2.9 degrees at four corners, while at ff_cold the CM margin fell from 111.2 to 90.3 degrees. The gains and the common-mode errors stayed within 0.01 dB and 0.01 mV. The crossing of 4.44 MHz at ss_hot is a time constant of 35.9 ns, just over the 35 ns of the settling budget, so the settling row of the MDAC will be tight at ss_hot (doc/sizing.md puts the pair's gm at 0.99 of the gm bound at ss_hot with 1.7 uA).
+ota_dc_gain_mc reads 66.83 dB to 67.22 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (`signoff sim signoff/nss_mdac.toml ota_loop --samples 0`, extracted, on commit c5c8810). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
 
-The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0` on commit 49a1622: 60.4 dB at ss_hot, margins 64.0 to 69.6 deg), while the CM margins drop from 97.6 to 113.0 deg on the schematic to 80.6 to 100.1 deg after extraction, mostly from wiring on the sense nodes.
+### Settling at the slow end
 
-`python benches/ota/headroom.py` prints VDS - VDsat of every device at both output extremes (0.6 V differential) and every corner, on the schematic. At ss_hot the output PMOS and NMOS need 0.373 V of VDsat together, under the 0.40 V budget. The least margin is the cascode on the side whose output is high at ss_hot, at -53 mV: the first-stage stack has about 0.30 V between the tail and the first-stage output there, and the pair and cascode need 0.30 V of VDsat. The gain at ss_hot still meets its row.
+The speed rows of the MDAC run at IBIAS 1.7 uA, and ss_hot is the slowest corner. `signoff sim signoff/nss_mdac.toml ota_loop --corner ss_hot --samples 0 --at ibias_current=1.7u` on commit c5c8810 (extracted) gives a loop crossing of 4.24 MHz with 66.8 degrees of margin and 61.8 dB of gain. Read as a single pole, that is a time constant of 37.6 ns, so 6.39 time constants fit in the 240 ns left after non-overlap, against the 5.3 that an FS/2 step needs to reach 0.25 %FS.
+
+The second measure is a closed-loop step on the schematic (benches/ota/ota_step.sp): the amplify-phase network of the capacitor table with ideal switches, where the reset releases and the CS bottom plates then step by ±75 mV in 1 ns, so that the output steps by FS/2 (0.6 V differential). `signoff sim signoff/nss_mdac.toml ota_step --schematic --samples 0 --corner ss_hot --at ibias_current=1.7u --at step_sign=1,-1` on commit c5c8810 gives an error of 0.031 %FS at 240 ns after the step, against the value 5 us later, for both signs, which is 7.40 time constants. The step settles to 0.596 V, 0.66 % short of 0.6 V, which is the finite-gain error 1/(1 + Aβ) at 61.8 dB and β = 0.14. The two measures agree within about one time constant, and a factor of 2 in either would show. The single-pole reading leaves out the second pole and the shape of the step, and we did not break the difference down further.
+
+The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0` on commit c5c8810: 60.8 dB at ss_hot, margins 63.4 to 69.2 deg, crossing 5.07 MHz at ss_hot), while the CM margins drop from 97.1 to 111.3 deg on the schematic to 72.8 to 110.0 deg after extraction, mostly from wiring on the sense nodes.
+
+`python benches/ota/headroom.py` prints VDS - VDsat of every device at both output extremes (0.6 V differential) and every corner, on the schematic. At ss_hot the output PMOS and NMOS need 0.376 V of VDsat together, under the 0.40 V budget. The least margin is the cascode on the side whose output is high at ss_hot, at -53 mV: the first-stage stack has about 0.30 V between the tail and the first-stage output there, and the pair and cascode need 0.30 V of VDsat. The gain at ss_hot still meets its row.
 
 ## Known weaknesses
 
@@ -77,3 +88,4 @@ The schematic gives nearly the same differential figures (`signoff sim signoff/n
 - The differential nets have equal routed lengths but not equal capacitance (table above), because their neighbours in the channel differ.
 - The shields cover the input columns on Metal4 only. The Metal5 tracks of other nets still cross over each column between the pair and the INP and INN tracks, and INN's column crosses INP's own gate track on Metal3 right above its pin, where no plate fits.
 - The pair's substrate is tied only through the substrate under the n-well ring, because the double ring puts the n-well ring inside the substrate ring.
+- doc/sizing.md holds gm1 against eq. 7 of the reference paper with the stage's whole 600 fF load, read as if the OTA were one stage. That check fails at ss_hot with 1.7 uA (0.83 of the bound), at ss_hot with 2 uA (0.94) and at ff_hot (0.997), where with the 320 fF load of the 50 fF stage it failed only at ss_hot with 1.7 uA. In the Miller OTA gm1 charges Cc, and against that bound gm1 has 1.52 times the need at ss_hot with 1.7 uA. The loop crossing and the step above are what the settling row will see, and the MDAC's settling bench holds it.

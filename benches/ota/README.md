@@ -9,12 +9,13 @@ ota_loop.sp places one instance of the OTA in the amplify-phase network of the M
 | cm_pm_deg | the smaller margin of the two CM loops |
 | cm_error_mv | distance of the output common mode from VCMO at the operating point |
 | ugf_mhz | unity crossing of the differential return ratio, where pm_deg is read (no row; for the settling budget) |
+| supply_ua | current from the supply source into the OTA's VDD pin and the IBIAS source, at the operating point |
 
 The bias current is the parameter ibias_current (2 uA), so a run can move it, for example `signoff sim signoff/nss_mdac.toml ota_loop --schematic --at ibias_current=1.8u`.
 
 ## Network and operating point
 
-Each side has CS = 800 fF (CA and the waiting CB) and CDAC = 400 fF from the summing node to a quiet 0.6 V node, CF = 200 fF from the opposite output, and a noiseless 10 TOhm resistor across CF. Each output has 100 fF of next-stage load.
+The deck includes build/benches/stage.inc, which `make` writes from the stage's capacitor table (gatra/blocks/capacitors.py), so the network always holds the MDAC's own capacitors. Each side has CS = 1.2 pF (CA and the waiting CB) and CDAC = 600 fF from the summing node to a quiet 0.6 V node, CF = 300 fF from the opposite output, and a noiseless 10 TOhm resistor across CF. Each output has 100 fF of next-stage load.
 
 The 10 TOhm resistor cannot carry the DC operating point. The kit's PSP model gives each input of the OTA about 0.5 pA of gate current (an ngspice operating point of one sg13_lv_nmos of 8u/0.5u at tt, VGS 0.3 V and VDS 0.15 V, gave 0.44 pA), which is about 5 V across 10 TOhm, and with DC feedback from output to input alone the network also has a solution with the OTA off and every node near VSS. Two bench elements stand for what the reset phase does in the MDAC:
 
@@ -48,3 +49,15 @@ The phase is unwrapped from 1 Hz. Every unity crossing counts and the smallest m
 - Ports in the order INP INN OUTP OUTN VCMO IBIAS VDD VSS.
 - Nets cms1, cmg1, cms2 and cmg2 inside the cell, with only RS1 and RS2 between each pair and only gates on cmg1 and cmg2.
 - The AC runs must land in plots ac1 to ac6, which is the case when the deck's own control block is the only one that runs analyses.
+
+# OTA step bench
+
+ota_step.sp holds the OTA in the same network with ideal switches (1 Ohm on, 1e15 Ohm off). Until 250 ns the reset shorts each CF and the two outputs and holds the summing nodes at 0.6 V. The reset then opens, and the CS bottom plates step by ±75 mV in 1 ns, which the loop turns into a step of FS/2 (0.6 V differential) at the output. step_sign = 1 or -1 picks the direction.
+
+| figure | meaning |
+|---|---|
+| step_error_pct_fs | magnitude of the differential output 240 ns after the reset opens less its value 5 us later, in percent of the 1.2 V full scale |
+| step_constants | ln(0.6 V / that difference), the time constants that the step settled by |
+| settled_v | the differential output 5 us after the reset opens |
+
+No row reads the bench, so `signoff run` does not run it. `signoff sim signoff/nss_mdac.toml ota_step --corner ss_hot --at ibias_current=1.7u --at step_sign=1,-1` runs it (with --schematic on the schematic).
