@@ -16,10 +16,10 @@ GROUPED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds 
 
 # Every GDS that holds a device with a bulk terminal; the MIM tiles hold none, so they carry no record.
 TIED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
-	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/guarded_*.gds \
+	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/hv_*.gds build/tiles/gds/guarded_*.gds \
 	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds build/tiles/gds/detour_*.gds
 
-.PHONY: all venv ota tiles check-centroid check-rings test clean
+.PHONY: all venv ota nss_mdac tiles check-centroid check-rings test clean
 
 all: $(STAMP)
 	$(VPY) -m gatra.build build
@@ -28,6 +28,9 @@ venv: $(STAMP)
 
 ota: $(STAMP)
 	$(VPY) -m gatra.build build ota
+
+nss_mdac: $(STAMP)
+	$(VPY) -m gatra.build build benches nss_mdac
 
 tiles: $(STAMP)
 	$(VPY) -m gatra.build build tiles

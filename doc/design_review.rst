@@ -16,7 +16,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - The output common mode followed the load's VGS and rhigh, about 0.41 V to 0.79 V over the corners, which pushes an output device into triode at ±FS/2.
      - serious
      - A second-stage common-mode amplifier compares the sense midpoint with VCMO and drives the NMOS load gates, with an Icm trim current. The VCMO port is back. Output devices are sized for VDsat_p + VDsat_n ≤ 0.40 V at ss_hot.
-     - Row ota_cm_error of signoff/nss_mdac.toml (bench ota_loop, every corner). benches/ota/headroom.py prints VDS − VDsat of every OTA device at both output extremes and every corner on the schematic, and fails if the output pair needs more than 0.40 V of VDsat at ss_hot (its own checks in tests/test_headroom.py). The gain and settling rows with ±FS/2 steps are not built yet.
+     - Row ota_cm_error of signoff/nss_mdac.toml (bench ota_loop, every corner). benches/ota/headroom.py prints VDS − VDsat of every OTA device at both output extremes and every corner on the schematic, and fails if the output pair needs more than 0.40 V of VDsat at ss_hot (its own checks in tests/test_headroom.py). The MDAC's settling bench drives residue steps of ±FS/2 through the DAC path and through the input path, and its gain bench reads ±FS/2 outputs from ±FS/8 inputs, both with our row mdac_cm_error on the output common mode at every amplify end; they run on the MDAC's schematic until its layout exists (doc/nss_mdac.md).
    * - 2
      - The rhigh sense resistors and the load gates put a pole below the crossover of both CM loops, so the margin could be negative.
      - serious
@@ -94,7 +94,7 @@ Review of the unit change
 Cases from the second review
 ----------------------------
 
-None of these is built yet, because the bandgap, the sndr bench and the MDAC do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md).
+None of these is closed yet, because the bandgap, the sndr bench and the MDAC's layout do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md). Case 4 is carried on the MDAC's side by its schematic benches.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ None of these is built yet, because the bandgap, the sndr bench and the MDAC do 
    * - 4
      - IBIAS_OUT never measured.
      - IBIAS_OUT is measured into an NMOS diode at every corner and over mismatch, with a project row, and the MDAC benches are driven with the current measured at that corner.
-     - Not built yet (bandgap, MDAC benches). The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
+     - The MDAC's settling and gain benches run at IBIAS 1.7 uA and the supply current at 2.3 uA (benches/nss_mdac, on the schematic until the layout exists; doc/nss_mdac.md). The bandgap's IBIAS_OUT row is not built yet. The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
 
 Cases found while building the library
 --------------------------------------

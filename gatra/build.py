@@ -5,19 +5,27 @@ from pathlib import Path
 BLOCKS = {
     "ota": "gatra.blocks.ota",
 }
+# Blocks whose layout is not drawn yet: only their schematic is written.
+SCHEMATICS = {
+    "nss_mdac": "gatra.blocks.nss_mdac",
+}
 
 
 def build(out, names=None):
     out = Path(out)
-    for name in names or ["benches"] + list(BLOCKS) + ["tiles"]:
+    for name in names or ["benches"] + list(BLOCKS) + list(SCHEMATICS) + ["tiles"]:
         if name == "tiles":
             build_tiles(out / "tiles")
             continue
         if name == "benches":
             build_benches(out / "benches")
             continue
+        if name in SCHEMATICS:
+            path = importlib.import_module(SCHEMATICS[name]).schematic().write_spice(out / "spice" / f"{name}.spice")
+            print(f"built {path}")
+            continue
         if name not in BLOCKS:
-            raise SystemExit(f"unknown view {name}; known: benches, {', '.join(BLOCKS)}, tiles")
+            raise SystemExit(f"unknown view {name}; known: benches, {', '.join(list(BLOCKS) + list(SCHEMATICS))}, tiles")
         tile = importlib.import_module(BLOCKS[name]).build()
         tile.write_gds(out / "gds" / f"{name}.gds")
         tile.write_spice(out / "spice" / f"{name}.spice")
@@ -26,10 +34,13 @@ def build(out, names=None):
 
 def build_benches(out):
     from gatra.blocks import capacitors
+    from gatra.model import sequences
 
     out.mkdir(parents=True, exist_ok=True)
     (out / "stage.inc").write_text(capacitors.spice_params())
     print(f"built {out}/stage.inc")
+    for path in sequences.write(out):
+        print(f"built {path}")
 
 
 def build_tiles(out):

@@ -33,6 +33,7 @@ LAYERS = {
     "NWell": (31, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "TEXT": (63, 0),
@@ -64,6 +65,8 @@ RULES = {
     "activ_width": 150,  # Act.a
     "activ_space": 210,  # Act.b
     "poly_width": 130,  # Gat.a
+    "hv_nmos_length": 450,  # Gat.a3, GatPoly width for the channel of a 3.3 V NFET
+    "hv_pmos_length": 400,  # Gat.a4, the same for a 3.3 V PFET
     "poly_space": 180,  # Gat.b
     "poly_endcap": 180,  # Gat.c, GatPoly extension over Activ
     "poly_activ_space": 70,  # Gat.d
@@ -79,6 +82,9 @@ RULES = {
     "nwell_space_pactiv": 240,  # NW.f, NWell to substrate tie P+Activ
     "nwell_width": 620,  # NW.a
     "nwell_space": 620,  # NW.b
+    "nwell_space_nactiv_thick": 620,  # NW.d1, NWell to N+Activ inside ThickGateOx
+    "thick_activ_space": 270,  # TGO.b, ThickGateOx to Activ outside it
+    "psd_space_ngate_thick": 400,  # pSD.j1, pSD to an NFET gate inside ThickGateOx
     "cont_size": 160,  # Cnt.a
     "cont_space": 180,  # Cnt.b
     "cont_activ_enclosure": 70,  # Cnt.c
@@ -230,6 +236,8 @@ def length_text(dbu):
 REQUIRED = {
     "nmos": ("w", "l", "ng"),
     "pmos": ("w", "l", "ng"),
+    "nmosHV": ("w", "l", "ng"),
+    "pmosHV": ("w", "l", "ng"),
     "cmim": ("w", "l"),
     "rhigh": ("w", "l"),
     "rppd": ("w", "l"),

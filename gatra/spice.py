@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -26,12 +25,12 @@ class SimulationError(Exception):
 
 
 def header(corner):
-    """.lib, .temp and the vdd parameter of a corner."""
+    """.lib, .temp and the vdd parameter of a corner, with the thin- and thick-oxide MOS models."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     mos, res, cap, hbt, vdd, temp = CORNERS[corner]
-    return (f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
-            f".lib cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
+    return (f".lib cornerMOSlv.lib {mos}\n.lib cornerMOShv.lib {mos}\n.lib cornerRES.lib {res}\n"
+            f".lib cornerCAP.lib {cap}\n.lib cornerHBT.lib {hbt}\n.temp {temp}\n.param vdd={vdd}\n")
 
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,7 +46,9 @@ def run(deck, folder=None):
     spiceinit = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.exists():
         raise SimulationError(f"the kit's ngspice set-up is missing: {spiceinit}")
-    shutil.copy(spiceinit, folder)
+    # This ngspice ignores OMP_NUM_THREADS and evaluates the devices on two threads unless told.
+    text = spiceinit.read_text()
+    (folder / ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     # Benches include $ROOT/build/..., which signoff sets to the project's root
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1", ROOT=str(ROOT))

@@ -19,6 +19,15 @@ GRID = [
     (mos.mos, dict(kind="pmos", width="1u", length="0.145u", fingers=1)),
     (mos.mos, dict(kind="pmos", width="6u", length="0.5u", fingers=3)),
     (mos.mos, dict(kind="nmos", width="20u", length="1u", fingers=20)),
+    # THICK OXIDE
+    (mos.mos, dict(kind="hv_nmos", width="1u", length="0.45u", fingers=1)),
+    (mos.mos, dict(kind="hv_nmos", width="2u", length="0.45u", fingers=1)),
+    (mos.mos, dict(kind="hv_nmos", width="2u", length="0.6u", fingers=1)),
+    (mos.mos, dict(kind="hv_nmos", width="1.2u", length="0.45u", fingers=4)),  # 0.3 um fingers
+    (mos.mos, dict(kind="hv_nmos", width="6u", length="1u", fingers=3)),
+    (mos.mos, dict(kind="hv_pmos", width="1u", length="0.4u", fingers=1)),
+    (mos.mos, dict(kind="hv_pmos", width="0.6u", length="0.4u", fingers=2)),  # 0.3 um fingers
+    (mos.mos, dict(kind="hv_pmos", width="4u", length="0.505u", fingers=2)),
     # PAIRS
     (pairs.abba_pair, dict(kind="nmos", width="2u", length="0.135u", fingers=2, dummies=1)),
     (pairs.abba_pair, dict(kind="pmos", width="4u", length="1u", fingers=4, dummies=0)),
@@ -39,11 +48,17 @@ GRID = [
     (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True)),
     (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
     (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0.25u")),
+    (rings.guarded_mos, dict(kind="hv_nmos", width="1u", length="0.45u", fingers=1)),
+    (rings.guarded_mos, dict(kind="hv_pmos", width="2u", length="0.4u", fingers=2, double=True)),
     # at the least clearance of each ring (rings.least_clearance)
     (rings.guarded_mos, dict(kind="nmos", width="1u", length="0.13u", fingers=1, clearance="0.18u")),
     (rings.guarded_mos, dict(kind="pmos", width="1u", length="0.13u", fingers=1, clearance="0u")),
     (rings.guarded_mos, dict(kind="nmos", width="2.7u", length="0.33u", fingers=3, double=True, clearance="0.465u")),
     (rings.guarded_mos, dict(kind="pmos", width="2u", length="1u", fingers=2, double=True, clearance="0u")),
+    (rings.guarded_mos, dict(kind="hv_nmos", width="1u", length="0.45u", fingers=1, clearance="0.27u")),
+    (rings.guarded_mos, dict(kind="hv_pmos", width="1u", length="0.4u", fingers=1, clearance="0.27u")),
+    (rings.guarded_mos, dict(kind="hv_nmos", width="2u", length="0.6u", fingers=2, double=True, clearance="0.59u")),
+    (rings.guarded_mos, dict(kind="hv_pmos", width="2u", length="0.4u", fingers=2, double=True, clearance="0.27u")),
     # ROUTED AROUND A WALL
     (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=True)),
     (detour.detour, dict(kind="nmos", width="1u", length="0.5u", fingers=1, reach="2u", shield=False)),

@@ -85,3 +85,19 @@ def test_size_on_drawing_grid():
         kit.size("width", "1 um")
     with pytest.raises(kit.KitError, match=r"must be a string"):
         kit.size("width", 1e-6)
+
+
+@pytest.mark.parametrize("name", ["nmosHV", "pmosHV"])
+def test_thick_oxide_pcells(name):
+    layout = kit.new_layout()
+    cell = kit.pcell(layout, name, w="1u", l="0.45u", ng="1")
+    oxide = list(cell.each_shape(kit.layer(layout, "ThickGateOx")))
+    assert len(oxide) == 1
+    with pytest.raises(kit.KitError, match=f"PCell {name} needs l"):
+        kit.pcell(layout, name, w="1u", ng="1")
+
+
+def test_thick_oxide_layer_against_the_kit_table():
+    from gatra.checks import rings
+
+    assert rings.kit_layers()[kit.LAYERS["ThickGateOx"]] == "ThickGateOx.drawing"

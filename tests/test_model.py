@@ -1,11 +1,13 @@
 import dataclasses
+import json
 import math
 
 import numpy as np
 import pytest
 
 from gatra import spice, tiles
-from gatra.model import ModelError, dac, pwl, subadc
+from gatra.checks import waveforms
+from gatra.model import ModelError, dac, pwl, sequences, subadc
 
 SAMPLES = 8192
 OSR = 6
@@ -424,3 +426,262 @@ def test_code_list_must_fit_the_periods():
         pwl.waveforms(None, clocks())
     with pytest.raises(ModelError, match="clocks must be a Clocks"):
         pwl.waveforms([(4, 4)], {"period": 500e-9})
+
+
+# STRETCHED AMPLIFY PHASES
+
+def test_stretched_periods_keep_the_phase_order():
+    stretched = {2: 5e-6, 5: 1e-6}
+    shapes = pwl.waveforms(RUN, CLOCKS, amplify=stretched)
+    assert timing_faults(shapes, CLOCKS) == []
+    sample, amplify = pulses(shapes["p1"]), pulses(shapes["p2"])
+    assert [fall - rise for rise, fall in sample] == pytest.approx([240e-9] * 6)
+    assert [fall - rise for rise, fall in amplify] == pytest.approx([250e-9, 5e-6, 250e-9, 250e-9, 1e-6, 250e-9])
+    assert pulses(shapes["p2a"]) == amplify[1::2]
+    assert pulses(shapes["p1b"]) == sample[1::2]
+
+
+def test_amplify_ends_by_hand():
+    clocks = dataclasses.replace(CLOCKS, periods=4)
+    assert pwl.amplify_ends(clocks) == pytest.approx([0.5e-6, 1e-6, 1.5e-6, 2e-6])
+    # period 2 starts at 0.5 us, amplifies from 0.75 us for 5 us; the rest follow at 500 ns
+    assert pwl.amplify_ends(clocks, {2: 5e-6}) == pytest.approx([0.5e-6, 5.75e-6, 6.25e-6, 6.75e-6])
+    assert pwl.schedule(clocks, {2: 5e-6})[2] == pytest.approx((5.75e-6, 6e-6, 6.25e-6))
+    assert pwl.schedule(clocks) == [(index * 500e-9, index * 500e-9 + 250e-9, (index + 1) * 500e-9)
+                                    for index in range(4)]
+
+
+def test_dac_lines_of_a_stretched_period():
+    shapes = pwl.waveforms(RUN, CLOCKS, amplify={3: 5e-6})
+    starts = [start for start, _, _ in pwl.schedule(CLOCKS, {3: 5e-6})]
+    for index, (current, delayed) in enumerate(RUN):
+        for line in range(8):
+            node = shapes[f"d{line}"]
+            assert level_at(node, starts[index] + 125e-9) == (1.2 if PHASE1[delayed][line] == "P" else 0.0)
+            assert level_at(node, starts[index] + 375e-9) == (1.2 if PHASE2["common-centroid"][current][line] == "P"
+                                                             else 0.0)
+    # the current code holds through the whole long amplify phase of period 3
+    assert level_at(shapes["d7"], starts[2] + 5.2e-6) == 0.0 and level_at(shapes["d0"], starts[2] + 5.2e-6) == 0.0
+
+
+def test_stretching_rejects_garbled_periods():
+    with pytest.raises(ModelError, match="stretched period 0 is not one of periods 1 to 6"):
+        pwl.schedule(CLOCKS, {0: 5e-6})
+    with pytest.raises(ModelError, match="stretched period 7 is not"):
+        pwl.waveforms(RUN, CLOCKS, amplify={7: 5e-6})
+    with pytest.raises(ModelError, match="stretched period True is not"):
+        pwl.schedule(CLOCKS, {True: 5e-6})
+    with pytest.raises(ModelError, match="amplify phase of period 2 is 2.499e-07 s, shorter than"):
+        pwl.schedule(CLOCKS, {2: 249.9e-9})
+    pwl.schedule(CLOCKS, {2: 250e-9})
+    with pytest.raises(ModelError, match="amplify phase of period 2 must be finite"):
+        pwl.schedule(CLOCKS, {2: float("nan")})
+    with pytest.raises(ModelError, match="must map period numbers"):
+        pwl.schedule(CLOCKS, [5e-6])
+
+
+# INPUT SOURCES
+
+def test_input_is_held_through_each_sample_phase():
+    inputs = [0.0, 0.15, -0.6, 0.6, 0.0, -0.15]
+    stretched = {3: 5e-6}
+    shapes = pwl.input_waveforms(inputs, CLOCKS, amplify=stretched)
+    sample = pulses(pwl.waveforms(RUN, CLOCKS, amplify=stretched)["p1"])
+    for value, (rise, fall) in zip(inputs, sample):
+        for time in (rise, 0.5 * (rise + fall), fall):
+            assert level_at(shapes["inp"], time) == pytest.approx(0.6 + value / 2)
+            assert level_at(shapes["inn"], time) == pytest.approx(0.6 - value / 2)
+
+    # each change is centred in the gap before P1, after P2 of the period before has fallen
+    ends = pwl.amplify_ends(CLOCKS, stretched)
+    changes = edges(shapes["inp"])
+    assert len(changes) == 5
+    for (start, end, _), previous_end in zip(changes, ends):
+        assert 0.5 * (start + end) == pytest.approx(previous_end + CLOCKS.nonoverlap / 2)
+        assert end - start == pytest.approx(CLOCKS.edge)
+
+
+def test_input_sources_reject_garbled_inputs():
+    with pytest.raises(ModelError, match="holds 2 voltages, but periods is 6"):
+        pwl.input_waveforms([0.0, 0.1], CLOCKS)
+    with pytest.raises(ModelError, match="input of period 3 is 0.6001 V, outside"):
+        pwl.input_waveforms([0.0, 0.0, 0.6001, 0.0, 0.0, 0.0], CLOCKS)
+    with pytest.raises(ModelError, match="input of period 1 must be finite"):
+        pwl.input_waveforms([float("nan")] + [0.0] * 5, CLOCKS)
+    with pytest.raises(ModelError, match="input common mode 0.2 V leaves the inputs outside"):
+        pwl.input_waveforms([0.0] * 6, CLOCKS, common=0.2)
+    with pytest.raises(ModelError, match="list of voltages"):
+        pwl.input_waveforms(None, CLOCKS)
+
+
+def test_scaled_source_levels():
+    unit = dataclasses.replace(CLOCKS, high=1.0, periods=1)
+    text = pwl.sources([(4, 4)], unit, scale="vdd")
+    assert text[0].startswith("vp1 p1 0 pwl(0 0 5e-09 0 6e-09 {vdd} ")
+    assert text[-1] == "vd7 d7 0 pwl(0 {vdd} 5e-07 {vdd})"
+    assert pwl.level(0.5, "vdd") == "{vdd*0.5}"
+    with pytest.raises(ModelError, match="high level 1.2 is more than the whole of vdd"):
+        pwl.sources([(4, 4)], dataclasses.replace(CLOCKS, periods=1), scale="vdd")
+
+
+# BENCH SEQUENCES
+
+def closed_form_residues(sequence):
+    """2 (Vin[n] + Vin[n-1]) - 0.3 (D[n] + D[n-1] - 8), with Vin[0] = 0."""
+    before = [0.0] + list(sequence.inputs[:-1])
+    return [2 * (now + then) - 0.3 * (current + delayed - 8)
+            for now, then, (current, delayed) in zip(sequence.inputs, before, sequence.pairs)]
+
+
+@pytest.mark.parametrize("sequence", [sequences.SETTLING, sequences.GAIN_SEQUENCE])
+def test_bench_residues_agree_with_the_closed_form(sequence):
+    assert sequence.residues() == pytest.approx(closed_form_residues(sequence), abs=1e-12)
+    assert max(abs(value) for value in sequence.residues()) <= 0.6 + 1e-12
+    assert [current for current, _ in sequence.pairs] == list(sequence.codes)
+    assert [delayed for _, delayed in sequence.pairs] == [4] + list(sequence.codes[:-1])
+
+
+def test_settling_steps_reach_half_full_scale_through_both_paths():
+    residues = sequences.SETTLING.residues()
+    assert residues == pytest.approx([0.0, -0.3, -0.6, 0.0, 0.6, 0.3, 0.6, 0.6, -0.6, -0.6])
+    measured = [residues[number - 1] for number in sequences.SETTLING.measured]
+    assert measured == pytest.approx([-0.6, 0.6, 0.6, -0.6])
+    for number in (3, 5):  # DAC path: input 0 in the period and the one before
+        assert sequences.SETTLING.inputs[number - 1] == sequences.SETTLING.inputs[number - 2] == 0
+    for number in (8, 10):  # input path: codes 4 and 4, the waiting CB of the period before
+        assert sequences.SETTLING.pairs[number - 1] == (4, 4)
+        assert abs(sequences.SETTLING.inputs[number - 2]) == pytest.approx(0.3)
+    # every floating plate sits at VCM through a measured amplify phase
+    assert all(sequences.SETTLING.inputs[number - 1] == 0 for number in sequences.SETTLING.measured)
+
+
+def test_stretched_pass_repeats_the_measured_steps():
+    run = sequences.SETTLING.repeated()
+    residues = run.residues()
+    assert len(run.codes) == 20 and run.measured == (13, 15, 18, 20)
+    for first, second in zip(sequences.SETTLING.measured, run.measured):
+        assert (second - first) % 2 == 0  # the same CB delivers
+        assert residues[second - 1] == pytest.approx(residues[first - 1])
+        for back in (1, 2):
+            assert run.pairs[second - back] == run.pairs[first - back]
+            assert run.inputs[second - back] == run.inputs[first - back]
+
+
+def test_a_sequence_of_odd_length_gets_a_period_between_its_runs():
+    sequence = sequences.Sequence(inputs=(0.0, 0.15, 0.15), codes=(4, 5, 5), measured=(3,))
+    run = sequence.repeated()
+    assert run == sequences.Sequence((0.0, 0.15, 0.15, 0.0, 0.0, 0.15, 0.15), (4, 5, 5, 4, 4, 5, 5), (7,))
+    assert run.pairs[4] == sequence.pairs[0] == (4, 4)
+
+
+def test_a_sequence_of_even_length_repeats_without_a_gap():
+    sequence = sequences.Sequence(inputs=(0.0, 0.15), codes=(4, 5), measured=(2,))
+    assert sequence.repeated() == sequences.Sequence((0.0, 0.15, 0.0, 0.15), (4, 5, 4, 5), (4,))
+
+
+def test_settling_plan_times_by_hand():
+    plan = sequences.settling_plan()
+    # 20 periods of 500 ns, four of them 4.75 us longer
+    assert plan["stop"] == pytest.approx(20 * 0.5e-6 + 4 * 4.75e-6)
+    assert [step["t_end"] for step in plan["steps"]] == pytest.approx([1.5e-6, 2.5e-6, 4e-6, 5e-6])
+    # period 13 ends at 12 x 500 ns + 250 ns + 5 us; period 15 two periods and 4.75 us later, and so on
+    assert [step["t_settled"] for step in plan["steps"]] == pytest.approx([11.25e-6, 17e-6, 23.25e-6, 29e-6])
+    assert plan["amplify_ends"] == pytest.approx([0.5e-6 * number for number in range(1, 11)])
+    assert [step["residue"] for step in plan["steps"]] == pytest.approx([-0.6, 0.6, 0.6, -0.6])
+
+
+def test_gain_sequence_measures_each_path_after_a_warm_up():
+    sequence, residues = sequences.GAIN_SEQUENCE, sequences.GAIN_SEQUENCE.residues()
+    assert len(sequence.codes) == 8
+    for path, (first, second) in sequences.PATHS.items():
+        assert residues[first - 1] == pytest.approx(-residues[second - 1]) and abs(residues[first - 1]) == pytest.approx(0.6)
+        for number in (first, second):
+            assert sequence.inputs[number - 1] == sequence.inputs[number - 2]
+            assert sequence.pairs[number - 1][0] == sequence.pairs[number - 1][1]
+    assert {sequence.pairs[number - 1] for number in sequences.PATHS["input"]} == {(4, 4)}
+    assert {sequence.inputs[number - 1] for number in sequences.PATHS["dac"]} == {0.0}
+
+
+def test_gain_plan_by_hand():
+    plan = sequences.gain_plan()
+    assert plan["stop"] == pytest.approx(4e-6)
+    assert [record["t_end"] for record in plan["paths"]["input"]] == pytest.approx([1e-6, 2e-6])
+    assert [record["t_end"] for record in plan["paths"]["dac"]] == pytest.approx([3e-6, 4e-6])
+    assert plan["supply"] == pytest.approx({"start": 0.5e-6, "end": 1.5e-6})
+
+
+def test_written_includes_run_in_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(waveforms, "bootstrap_devices", lambda: [
+        waveforms.Device("boot_ca_p/switch", "nmos", {"D": "xmdac.ca_p", "G": "xmdac.xboot_ca_p.gate",
+                                                      "S": "inp", "B": "0"})])
+    written = sequences.write(tmp_path)
+    assert sorted(path.name for path in written) == ["gain.inc", "gain.json", "settling.inc", "settling.json"]
+    settling = (tmp_path / "settling.inc").read_text()
+    assert "set boot_nodes = ( v(xmdac.ca_p) v(xmdac.xboot_ca_p.gate) v(inp) )" in settling
+    record = json.loads((tmp_path / "settling.json").read_text())
+    assert record["steps"] == sequences.record(sequences.settling_plan())["steps"]
+    assert record["least_points"] == 29000
+
+    # gain.inc at 1.08 V: P1 from the start, P2 of period 3, the input of period 2, and code 5 of
+    # period 6 on units 4 to 8
+    loads = "\n".join(f"r{node} {node} 0 1meg" for node in pwl.NODES + pwl.INPUTS)
+    probes = {"p1_start": ("p1", "0", 1.08), "p2_third": ("p2", "1.375u", 1.08), "inp_second": ("inp", "0.6u", 0.675),
+              "inn_second": ("inn", "0.6u", 0.525), "d7_sixth": ("d7", "2.875u", 1.08),
+              "d2_sixth": ("d2", "2.875u", 0.0)}
+    deck = (f"gain include\n.param vdd=1.08\n.include {tmp_path / 'gain.inc'}\n{loads}\n.control\n"
+            "tran 1n $tran_stop\n" + "\n".join(f"meas tran {name} find v({node}) at={time}"
+                                                 for name, (node, time, _) in probes.items())
+            + "\nlet stop = time[length(time) - 1]\necho \"stop = $&stop\"\n.endc\n.end\n")
+    values = spice.figures(spice.run(deck, tmp_path / "run"), list(probes) + ["stop"])
+    assert values == pytest.approx({**{name: value for name, (_, _, value) in probes.items()}, "stop": 4e-6})
+
+
+def test_includes_without_the_bootstrap_cell(tmp_path, monkeypatch):
+    def missing():
+        raise waveforms.MissingCell("gatra.blocks.bootstrap does not exist")
+
+    monkeypatch.setattr(waveforms, "bootstrap_devices", missing)
+    sequences.write(tmp_path)
+    settling = (tmp_path / "settling.inc").read_text()
+    assert "set boot_nodes" not in settling
+    assert "* boot_nodes is not set: gatra.blocks.bootstrap does not exist" in settling
+    assert "boot_nodes" not in (tmp_path / "gain.inc").read_text()
+
+
+def test_residues_need_one_input_a_period():
+    with pytest.raises(ModelError, match="3 inputs for 2 code pairs"):
+        sequences.residues([0.0, 0.0, 0.0], [(4, 4), (4, 4)])
+    with pytest.raises(ModelError, match="current code is 9"):
+        sequences.residues([0.0], [(9, 4)])
+
+
+def test_sampling_at_start():
+    plain = pwl.waveforms(RUN, CLOCKS)
+    held = pwl.waveforms(RUN, CLOCKS, sampling_at_start=True)
+    for node in ("p1", "p1e", "p1a"):
+        assert held[node][0] == (0.0, 1.2)
+        assert held[node][1:] == plain[node][3:]  # the first fall onwards
+    for node in set(pwl.NODES) - {"p1", "p1e", "p1a"}:
+        assert held[node] == plain[node]
+    assert level_at(held["p1"], 243e-9) == 1.2 and level_at(held["p1"], 245e-9) == 0.0
+    assert level_at(held["p1e"], 240e-9) == 1.2 and level_at(held["p1e"], 242e-9) == 0.0
+    text = pwl.sources(RUN, dataclasses.replace(CLOCKS, high=1.0), scale="vdd", sampling_at_start=True)
+    assert text[0].startswith("vp1 p1 0 pwl(0 {vdd} 2.44e-07 {vdd} 2.45e-07 0 ")
+
+
+def test_a_faulty_device_table_stops_the_includes(tmp_path, monkeypatch):
+    def faulty():
+        raise waveforms.WaveformError("bootstrap device switch has terminals ['D', 'G', 'S']")
+
+    monkeypatch.setattr(waveforms, "bootstrap_devices", faulty)
+    with pytest.raises(waveforms.WaveformError, match="has terminals"):
+        sequences.write(tmp_path)
+
+
+def test_every_read_time_lies_inside_the_transient():
+    # the include writes tran_stop with 12 digits, and wrdata prints 9
+    for plan in (sequences.settling_plan(), sequences.gain_plan()):
+        stop = float(f"{plan['stop']:.12g}")
+        times = [record["t_end"] for records in plan.get("paths", {}).values() for record in records]
+        times += [time for step in plan.get("steps", []) for time in (step["t_end"], step["t_settled"])]
+        assert times and max(times) <= float(f"{stop:.8e}") * (1 + waveforms.PRINTED)

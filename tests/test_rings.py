@@ -243,7 +243,7 @@ def test_grid_holds_each_least_clearance():
                   ("pmos", False): ("ntap", "fill"), ("pmos", True): ("ntap", "fill")}
     at_least = set()
     for generator, arguments in tiles.GRID:
-        if generator is not rings.guarded_mos:
+        if generator is not rings.guarded_mos or arguments["kind"] not in ("nmos", "pmos"):
             continue
         key = (arguments["kind"], arguments.get("double", False))
         tile = generator(layout=kit.new_layout(), **arguments)

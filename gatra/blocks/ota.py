@@ -10,6 +10,7 @@ each common-mode loop (rs1, rs2) lets the loop bench read the loop's branch curr
 import klayout.db as db
 
 from gatra import kit, route
+from gatra.blocks import netlist
 from gatra.primitives import caps, mos, pairs, resistors, rings
 from gatra.tile import Tile, cached
 
@@ -83,35 +84,17 @@ DEVICES = {
 
 def nets():
     """{net: [(device, tile port)]}, in the order of DEVICES."""
-    found = {}
-    for name, (_, _, pins) in DEVICES.items():
-        for port, net in pins.items():
-            found.setdefault(net, []).append((name, port))
-    return found
+    return netlist.nets(DEVICES)
 
 
 def tiles(layout=None, overrides=None):
     """{device: Tile} for every device of the netlist, drawn into layout."""
-    made = {}
-    for name, (generator, arguments, pins) in DEVICES.items():
-        arguments = dict(arguments, **(overrides or {}).get(name, {}))
-        tile = generator(layout=layout, **arguments)
-        missing = set(tile.ports) - set(pins)
-        extra = set(pins) - set(tile.ports)
-        if missing or extra:
-            raise ValueError(f"device {name}: ports {sorted(tile.ports)} against nets for {sorted(pins)}")
-        made[name] = tile
-    return made
+    return netlist.tiles(DEVICES, layout, overrides)
 
 
 def subcircuit(made):
     """The schematic subcircuit of the OTA from the netlist description."""
-    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
-    for name, (_, _, pins) in DEVICES.items():
-        tile = made[name]
-        lines.append(f"X{name} {' '.join(pins[port] for port in tile.ports)} {tile.name}")
-    lines.append(f".ends {NAME}")
-    return "\n".join(lines) + "\n"
+    return netlist.subcircuit(NAME, PORTS, DEVICES, made)
 
 
 # LAYOUT

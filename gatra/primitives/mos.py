@@ -5,7 +5,18 @@ from gatra.primitives import rings
 from gatra.tile import Tap, Tile, cached, length_name
 
 R = kit.RULES
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "hv_nmos": "sg13_hv_nmos", "hv_pmos": "sg13_hv_pmos"}
+PCELLS = {"nmos": "nmos", "pmos": "pmos", "hv_nmos": "nmosHV", "hv_pmos": "pmosHV"}
+BULKS = {"nmos": "ptap", "pmos": "ntap", "hv_nmos": "ptap", "hv_pmos": "ntap"}
+THIN_OXIDE = ("nmos", "pmos")  # the kinds that matched groups and detours take
+
+# least gate length and finger width of each kind, with the rule that sets it
+LEAST_LENGTH = {"nmos": (R["poly_width"], "Gat.a"), "pmos": (R["poly_width"], "Gat.a"),
+                "hv_nmos": (R["hv_nmos_length"], "Gat.a3"), "hv_pmos": (R["hv_pmos_length"], "Gat.a4")}
+# The kit gives 0.3 um as the least width of its thick-oxide devices (nmosHV_minW, pmosHV_minW), which is
+# also the narrowest device of the process specification. Narrower fingers pass DRC and LVS, but we keep to it.
+LEAST_FINGER = {"nmos": (R["activ_width"], "Act.a"), "pmos": (R["activ_width"], "Act.a"),
+                "hv_nmos": (300, "nmosHV_minW of the kit's PCell"), "hv_pmos": (300, "pmosHV_minW of the kit's PCell")}
 
 STRAP = 620  # Metal2 strap height, two Metal3 tracks (Via2 190, space 220, 5 enclosure)
 GAP = 240  # between straps, M2.e for lines over 0.39 um
@@ -13,21 +24,26 @@ GATE_CONT_LIFT = 205  # Activ top to the gate contact: the gate bar keeps M1.b t
 TAP_GAP = 400  # Metal1 of the lowest strap column to the tap strip
 
 
-def check_kind(kind):
-    if kind not in MODELS:
-        raise kit.KitError(f"device kind {kind!r} is not one of {', '.join(MODELS)}")
+def check_kind(kind, kinds=THIN_OXIDE):
+    if kind in kinds:
+        return
+    if kind in MODELS:
+        raise kit.KitError(f"device kind {kind!r} is not one of {', '.join(kinds)}: thick-oxide devices are "
+                           "drawn only on their own (mos, guarded_mos)")
+    raise kit.KitError(f"device kind {kind!r} is not one of {', '.join(kinds)}")
 
 
-def finger_width(width, fingers):
+def finger_width(width, fingers, kind="nmos"):
     """Width of one finger in dbu; the PCell draws no contacts on fingers under 0.3 um off the 10 nm grid."""
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise kit.KitError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     total = kit.size("width", width)
     if total % fingers or (total // fingers) % 10:
         raise kit.KitError(f"width={width} does not split into {fingers} fingers on the 10 nm grid")
-    if total // fingers < R["activ_width"]:
+    least, rule = LEAST_FINGER[kind]
+    if total // fingers < least:
         raise kit.KitError(f"width={width} gives fingers of {total // fingers} nm, under the "
-                           f"{R['activ_width']} nm least width of rule Act.a")
+                           f"{least} nm least width of rule {rule}")
     return total // fingers
 
 
@@ -37,7 +53,7 @@ def grid(value):
 
 
 def mos(kind, width, length, fingers=1, tap=True, layout=None):
-    """A fingered sg13_lv_nmos or sg13_lv_pmos with its gate contacted and its source and drain strapped on Metal2.
+    """A fingered MOS device of kind (MODELS) with its gate contacted and its source and drain strapped on Metal2.
 
     The gates are joined on Metal1 above the device, under the G strap. The source and drain columns run
     down to the S strap and, below it, the D strap. Both straps and G are Metal2, tall enough for two
@@ -46,11 +62,12 @@ def mos(kind, width, length, fingers=1, tap=True, layout=None):
     With tap=True the tile holds its own bulk tie along the bottom: a ptap strip in the substrate for an
     nmos, an ntap strip in the device's n-well for a pmos, with pin B on Metal1. A device inside a guard
     ring of the same bulk net is drawn with tap=False; its B port is then tied by the ring, and for a
-    pmos the ring's n-well must take in the device's.
+    pmos the ring's n-well must take in the device's. The thick-oxide kinds keep the kit PCell's
+    ThickGateOx, which takes the device only; the tap stays outside it.
     """
-    check_kind(kind)
-    wf = finger_width(width, fingers)
-    lg = kit.size("length", length, R["poly_width"], "Gat.a")
+    check_kind(kind, MODELS)
+    wf = finger_width(width, fingers, kind)
+    lg = kit.size("length", length, *LEAST_LENGTH[kind])
     name = f"{kind}_w{length_name(width)}_l{length_name(length)}_f{fingers}" + ("" if tap else "_notap")
     return cached(layout, name, lambda layout, name: _build(layout, name, kind, width, length, fingers, wf, lg, tap))
 
@@ -62,7 +79,7 @@ def _build(layout, name, kind, width, length, fingers, wf, lg, tap):
              f"XM1 D G S B {model} w={width} l={length} ng={fingers} m=1\n"
              f".ends {name}\n")
     tile = Tile(name, layout, ports, spice)
-    device = kit.pcell(layout, kind, w=kit.length_text(wf * fingers), l=length, ng=str(fingers))
+    device = kit.pcell(layout, PCELLS[kind], w=kit.length_text(wf * fingers), l=length, ng=str(fingers))
     tile.cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
     metal1 = db.Region(device.begin_shapes_rec(kit.layer(layout, "Metal1"))).merged()
@@ -112,12 +129,12 @@ def _build(layout, name, kind, width, length, fingers, wf, lg, tap):
     tile.add_pin("D", "Metal2", drain_strap)
 
     # BULK
-    if kind == "pmos":
+    bulk = BULKS[kind]
+    if bulk == "ntap":
         well = db.Region(device.begin_shapes_rec(kit.layer(layout, "NWell"))).bbox()
         low = drain_strap.bottom - TAP_GAP - rings.STRIP if tap else drain_strap.bottom
         tile.box("NWell", db.Box(min(well.left, left - 310), low - R["nwell_enclosure_nactiv"],
                                  max(well.right, right + 310), max(well.top, bar.top)))
-    bulk = "ntap" if kind == "pmos" else "ptap"
     tile.set_bulk("B", bulk)
     if tap:
         strip = db.Box(left, drain_strap.bottom - TAP_GAP - rings.STRIP, right, drain_strap.bottom - TAP_GAP)

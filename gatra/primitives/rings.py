@@ -177,6 +177,7 @@ REACH = {"Activ": 0, "Metal1": 0, "pSD": R["psd_enclosure"], "NWell": R["nwell_e
 SPACES = {
     "all": [
         ("Activ", "Activ", R["activ_space"], "Act.b"),
+        ("Activ", "ThickGateOx", R["thick_activ_space"], "TGO.b"),
         ("Activ", "GatPoly", R["poly_activ_space"], "Gat.d"),
         ("Activ", "Cont", R["cont_poly_activ_space"], "Cnt.e"),
         ("Metal1", "Metal1", R["metal1_space"], "M1.b"),
@@ -185,6 +186,7 @@ SPACES = {
     "ptap": [
         ("pSD", "nplus", R["psd_space_nactiv"], "pSD.d"),
         ("pSD", "ngate", R["psd_space_ngate"], "pSD.j"),
+        ("pSD", "ngate_thick", R["psd_space_ngate_thick"], "pSD.j1"),
         ("pSD", "pSD", R["psd_space"], "pSD.b"),
         ("Activ", "NWell", R["nwell_space_pactiv"], "NW.f"),
     ],
@@ -194,6 +196,7 @@ SPACES = {
     ("ntap", "ring"): [
         ("Activ", "pSD", R["psd_space_nactiv"], "pSD.d"),
         ("NWell", "nplus_outside", R["nwell_space_nactiv"], "NW.d"),
+        ("NWell", "nplus_thick", R["nwell_space_nactiv_thick"], "NW.d1"),
         ("NWell", "ptie", R["nwell_space_pactiv"], "NW.f"),
         ("NWell", "NWell", R["nwell_space"], "NW.b"),
     ],
@@ -203,7 +206,7 @@ SPACES = {
 def _contents(tile, instances):
     """{layer: region} of the named instances in tile coordinates, with the derived layers that SPACES names."""
     layers = {}
-    for name in ("Activ", "pSD", "NWell", "GatPoly", "Metal1", "Cont"):
+    for name in ("Activ", "pSD", "NWell", "GatPoly", "Metal1", "Cont", "ThickGateOx"):
         region = db.Region()
         for instance_name in instances:
             instance = tile.instances[instance_name]
@@ -216,6 +219,8 @@ def _contents(tile, instances):
     layers["nplus"] = layers["Activ"] - layers["pSD"]
     layers["ngate"] = (layers["GatPoly"] & layers["Activ"]) - layers["pSD"]
     layers["nplus_outside"] = layers["nplus"] - layers["NWell"]
+    layers["ngate_thick"] = layers["ngate"] & layers["ThickGateOx"]
+    layers["nplus_thick"] = layers["nplus_outside"] & layers["ThickGateOx"]
     layers["ptie"] = (layers["Activ"] & layers["pSD"]) - layers["NWell"]
     return layers
 
@@ -301,7 +306,7 @@ def double_guard(tile, instances, ntap_net, ptap_net, clearance="0.5u", gap=None
 
 # A DEVICE IN ITS RINGS
 def guarded_mos(kind, width, length, fingers=1, double=False, clearance="0.5u", layout=None):
-    """One sg13_lv_nmos or sg13_lv_pmos without a tap of its own, tied by the ring around it.
+    """One MOS device of any kind of mos.MODELS without a tap of its own, tied by the ring around it.
 
     An nmos sits in a ptap ring and a pmos in an ntap ring, both on port B. With double=True the ring is
     an ntap ring inside a ptap ring: for an nmos the ntap ring is port NW, for a pmos the ptap ring is
@@ -309,10 +314,11 @@ def guarded_mos(kind, width, length, fingers=1, double=False, clearance="0.5u", 
     """
     from gatra.primitives import mos
 
-    mos.check_kind(kind)
+    mos.check_kind(kind, mos.MODELS)
     device = mos.mos(kind, width, length, fingers, tap=False, layout=layout)
     spacing = _clearance(clearance)
-    extra = {"nmos": "NW", "pmos": "SUB"}[kind] if double else None
+    bulk = mos.BULKS[kind]
+    extra = {"ptap": "NW", "ntap": "SUB"}[bulk] if double else None
     name = f"guarded_{kind}_w{length_name(width)}_l{length_name(length)}_f{fingers}_c{spacing}" + ("_double" if double else "")
     ports = ["D", "G", "S", "B"] + ([extra] if extra else [])
 
@@ -324,8 +330,8 @@ def guarded_mos(kind, width, length, fingers=1, double=False, clearance="0.5u", 
         for port in ("D", "G", "S"):
             tile.add_pin(port, tile.child_pins(placed, port)[0].layer, tile.child_pins(placed, port)[0].box)
         if not double:
-            made = [guard(tile, ["device"], "ptap" if kind == "nmos" else "ntap", "B", spacing, name="ring")]
-        elif kind == "nmos":
+            made = [guard(tile, ["device"], bulk, "B", spacing, name="ring")]
+        elif bulk == "ptap":
             made = double_guard(tile, ["device"], "NW", "B", spacing, name="ring")
         else:
             made = double_guard(tile, ["device"], "B", "SUB", spacing, name="ring")

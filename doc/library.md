@@ -24,19 +24,27 @@ parameter, the value and the rule, for example `length=0.133u is off the 5 nm dr
 or `width=2.2u is under the 2.4u least side of rule TM1.a`. No size is snapped, so the subcircuit always
 states what is drawn.
 
+Thick-oxide devices start at a gate length of 0.45u for hv_nmos (Gat.a3) and 0.4u for hv_pmos (Gat.a4),
+with fingers of at least 0.3u (the kit's declared least width). The process specification rates their
+3.3 V only from 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS) of gate length (SG13G2 Process Specification,
+Rev. 1.2, Sections 2.4 and 2.5), so a block that puts more than 1.65 V across one draws it at least that long.
+Pairs, mirrors, common-centroid arrays and detours take thin-oxide devices only.
+
 A ring placed by `rings.guard`, `rings.double_guard` or `rings.guarded_mos` also refuses a clearance under
 the least clean value for what it guards. That value comes from the shapes the guarded instances draw
 nearest each side of their box and from what the ring draws inward of its diffusion (pSD by 30 nm, an
 n-well band by NW.e), for example `clearance=0.46u of ring ring_ntap around device is under the 0.465u
 least value of rule NW.d`. For the kit's devices it is 0.18u for an nmos in a ptap ring (M1.b), 0.465u for
-an nmos in a double ring (NW.d), and 0 for a pmos in a single or a double ring. `rings.guard_ring` draws a
+an nmos in a double ring (NW.d), and 0 for a pmos in a single or a double ring. A thick-oxide device needs
+0.27u in a single ring and for an hv_pmos double ring (TGO.b), and 0.59u for an hv_nmos double ring (NW.d1).
+`rings.guard_ring` draws a
 ring around a bare box and cannot see what lies inside, so its caller keeps these spaces.
 
 ## Generators
 
 | generator | structure | ports |
 |---|---|---|
-| `mos.mos(kind, width, length, fingers, tap)` | fingered sg13_lv_nmos or sg13_lv_pmos, gate, source and drain strapped on Metal2, with its own tap | D G S B |
+| `mos.mos(kind, width, length, fingers, tap)` | fingered sg13_lv_nmos or sg13_lv_pmos (kind nmos, pmos), or thick-oxide sg13_hv_nmos or sg13_hv_pmos (kind hv_nmos, hv_pmos), gate, source and drain strapped on Metal2, with its own tap | D G S B |
 | `pairs.abba_pair(kind, width, length, fingers, dummies, tap)` | two matched devices in the order A B B A with shared source and dummy units at the ends | DA DB GA GB S B |
 | `pairs.common_centroid(kind, width, length, fingers, rows, dummies, tap)` | two matched devices in an even number of rows alternating ABBA and BAAB | DA DB GA GB S B |
 | `pairs.mirror(kind, ratio, width, length, fingers, dummies, tap)` | a 1:ratio current mirror of identical units about one centroid | IN OUT S B |
@@ -46,7 +54,7 @@ ring around a bare box and cannot see what lies inside, so its caller keeps thes
 | `resistors.resistor_string(kind, width, unit_length, ratios, dummies, gap)` | two or three resistors of equal units, interdigitated about one centroid, in a substrate ring | PLUS1 MINUS1 PLUS2 MINUS2 [PLUS3 MINUS3] B |
 | `rings.guard(tile, instances, kind, net)` | a ptap or ntap ring around placed instances of a tile, recorded | (the tile's) |
 | `rings.double_guard(tile, instances, ntap_net, ptap_net)` | an ntap ring inside a ptap ring, both recorded | (the tile's) |
-| `rings.guarded_mos(kind, width, length, fingers, double)` | one device without its own tap, in its rings | D G S B, and NW or SUB for a double ring |
+| `rings.guarded_mos(kind, width, length, fingers, double)` | one device without its own tap, in its rings, thin or thick oxide | D G S B, and NW or SUB for a double ring |
 | `detour.detour(kind, width, length, fingers, reach, shield)` | two devices joined around a wall by the grid router, the joining net shielded | IN OUT, and VSS or VDD |
 
 The blocks (gatra/blocks) are built from a netlist description: each block writes its schematic from

@@ -1,0 +1,69 @@
+# MDAC settling and gain benches
+
+settling.sp and gain.sp place the MDAC as `xmdac` with ideal supplies and references, 100 fF of next-stage load on each output (c_load from build/benches/stage.inc) and IBIAS at 1.7 uA from the vdd node. Every clock, DAC line and the differential input come from build/benches/settling.inc and gain.inc, which `make` writes from gatra/model/sequences.py through the PWL writer of gatra/model/pwl.py. The same step writes settling.json and gain.json, which hold the times and model residues that the post scripts read, so no time is typed in a deck or a script.
+
+The clock and DAC-line sources are written with `{vdd}` as their high level, so one include serves every supply corner. INP and INN sit at 0.6 V ± vin/2, and each period's input is held from the middle of the non-overlap gap before its P1. The include's control block sets `tran_stop` (and `supply_stop` for gain), and for settling `boot_nodes`, the list of nodes that the device check reads.
+
+Each deck writes its vectors into its run folder with wrdata, and the post script reads them through gatra/checks/waveforms.py. A missing file or column, a garbled or non-finite number, too few points or a time outside the data stops the post script with exit code 1.
+
+| figure | bench | meaning |
+|---|---|---|
+| error_pct_fs | settling | largest \|V(t_end) − V(settled)\| of the four steps, in percent of 1.2 V, where V = OUTP − OUTN |
+| cm_error_mv | settling | largest \|(OUTP + OUTN)/2 − VCMO\| at the 10 amplify ends of the ordinary pass |
+| device_vmax_v | settling | largest terminal-pair voltage of any sg13_lv device in the six bootstrap circuits |
+| error_pct | gain | larger of \|gain/4 − 1\| of the input path and of the DAC path, in percent |
+| idd_ua | gain | current from the vdd source averaged over periods 2 and 3 at IBIAS 2.3 uA |
+
+The settling post script also prints each step and, for every bootstrap device, its largest pair and when it occurred. Those lines are not figures.
+
+## Timing
+
+The period is 500 ns with 250 ns in each phase. The non-overlap is 5 ns, P1E falls 2 ns before P1 and every edge takes 1 ns. The amplify phase ends at the period's end, and t_end is that instant.
+
+P1, P1E and P1A are high from time 0, so the operating point that ngspice finds is the reset of period 1. With every switch open at the operating point instead, the schematic at tt needed three periods for the output common mode to come back from 0.99 V to within 10 mV of VCMO, and its supply current was 74.7 uA, 73.0 uA and 53.8 uA in periods 1 to 3 against 45 uA to 49 uA afterwards (gain bench, IBIAS 2.3 uA). Started in reset, the first period was within 9 mV and 45.1 uA.
+
+## Settling
+
+The sequence runs twice. In the second pass the amplify phases of the measured periods last 5 us, and V(settled) is read at their ends. CF is reset and the outputs are shorted in every sample phase, and the delivering CB was sampled in the ordinary period before, so a stretched period settles the same step. Residues are G·H_F·(Vin − DAC) from the model, with the waiting CB of period 1 empty.
+
+| period | vin (V) | code | delayed code | residue (V) | |
+|---|---|---|---|---|---|
+| 1 | 0 | 4 | 4 | 0 | |
+| 2 | 0 | 5 | 4 | −0.3 | |
+| 3 | 0 | 5 | 5 | −0.6 | DAC path |
+| 4 | 0 | 3 | 5 | 0 | |
+| 5 | 0 | 3 | 3 | +0.6 | DAC path |
+| 6 | 0 | 4 | 3 | +0.3 | |
+| 7 | +0.3 | 4 | 4 | +0.6 | |
+| 8 | 0 | 4 | 4 | +0.6 | input path |
+| 9 | −0.3 | 4 | 4 | −0.6 | |
+| 10 | 0 | 4 | 4 | −0.6 | input path |
+
+The input-path steps come from the waiting CB alone, which holds ±FS/4, while CA and the new sample are at 0. Every measured period thus has input 0, and each floating plate sits at VCM through the 5 us phase. An earlier sequence measured the input path with +FS/8 held in CA and CB, and at ff_hot on the schematic those outputs settled within 250 ns and then drifted by 0.48 mV/us to the end of the long phase, which read as 0.18 %FS of settling error. The DAC steps, with every plate at VCM, drifted by less than 0.01 mV/us.
+
+The second pass is periods 11 to 20, with periods 13, 15, 18 and 20 stretched, and the transient is 20 × 500 ns + 4 × 4.75 us = 29 us. A sequence of odd length gets one period of input 0 and code 4 before its second pass, so that each stretched step uses the same CB as its twin. Without that period, a nine-period sequence gave the DAC step of period 3 an error of 0.26 %FS at tt, all of it an offset between CB1 and CB2 that held flat through the 5 us phase. A settled output further than 10 % of its step from the model's residue stops the post script, since the bench would then not be measuring the step it was meant to.
+
+The device check covers every pair (G-S, G-D, D-S, D-B, S-B, G-B) of every MOS device in gatra.blocks.bootstrap.DEVICES, in each of the six instances that gatra.blocks.nss_mdac places. The limit is 1.65 V. G-B is not counted at time points where the channel is inverted at both ends, that is with VGS and VGD of at least 0.665 V for an NMOS, or VSG and VDG of at least 0.665 V for a PMOS. That is the largest inversion level that the bootstrap bench reads off the kit at our corners (0.661 V at ss_cold, a threshold with 0.9 V of source-to-bulk bias plus 50 mV), so the exemption holds only where the channel is inverted at every corner. Thick-oxide devices (the bootstrap's protect device) are held to their own 3.3 V by benches/bootstrap/run.py and are left out here.
+
+Note that the input reaches only ±FS/4 here, so the bootstrapped gates stay about 0.15 V below their level at the ends of the input range. Two more periods at +FS/2 and −FS/2 were tried, and the schematic then stopped on a time step too small at the P1 edge after the input moved to or from a full-scale level, at ff_cold with trapezoidal and with gear integration and at ff_hot with gear.
+
+## Gain
+
+| period | vin (V) | code | delayed code | residue (V) | |
+|---|---|---|---|---|---|
+| 1 | +0.15 | 4 | 4 | +0.3 | |
+| 2 | +0.15 | 4 | 4 | +0.6 | input path |
+| 3 | −0.15 | 4 | 4 | 0 | |
+| 4 | −0.15 | 4 | 4 | −0.6 | input path |
+| 5 | 0 | 5 | 4 | −0.6 | |
+| 6 | 0 | 5 | 5 | −0.6 | DAC path |
+| 7 | 0 | 3 | 5 | 0 | |
+| 8 | 0 | 3 | 3 | +0.6 | DAC path |
+
+Each path's gain is the difference of its two residues over the model's difference, times 4, so an offset common to both cancels. Each measured period follows one of the same input and code, so H_F sees one value twice, and eight periods is the least that allows. The bench leaves out CB2, because every measured period is even and CB1 delivers in it, and it sees the DAC path at codes 3 and 5 only. Both are left to the sndr and transitions benches.
+
+After the 4 us transient at 1.7 uA the deck sets IBIAS to 2.3 uA with `alterparam`, resets and runs the same sources for 1.5 us. Period 1 of that run starts from the operating point, so the supply current is averaged over periods 2 and 3, one period of each CB. The second run costs 1.5 us of simulation in every run, the mismatch samples included, but the row names gain.idd_ua, so the figure must come from this bench.
+
+## Running
+
+`signoff sim signoff/nss_mdac.toml settling --schematic --corner tt --samples 0`, and the same for gain. A post script can be rerun by hand on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
