@@ -85,7 +85,8 @@ give 3.3 V for sg13_hv devices of at least 0.6 um (NMOS) and 0.5 um (PMOS).
 
 `python benches/bootstrap/run.py` runs the switch alone into 600 fF at every corner with two tones of
 ±0.3 V (the band edge and 958 kHz) and prints the tracking error at the sampling instant, the
-on-resistance and the largest voltage of every device. On the schematic:
+on-resistance and the largest voltage of every device. On the schematic, run on the working tree that
+became commit 5ed8aed:
 
 | corner | tracking, 958 kHz (mV) | on-resistance, 0.3 V to 0.9 V (ohm) | worst thin-oxide pair | protect D-B |
 |---|---|---|---|---|
@@ -143,6 +144,88 @@ tests/test_model.py holds the modulator's in-band error to the closed form for a
 (within 1 dB, averaged over 17 input tones, because one undithered tone can land several dB away), every
 code pair's unit levels to a table written out in the test, the order and spacing of every edge, and the
 rejection of garbled parameters.
+
+## Benches
+
+benches/nss_mdac/settling.sp and gain.sp drive the MDAC with ideal supplies and references, 100 fF of
+next-stage load on each output, and every clock, DAC line and input from PWL files that `make` writes
+from gatra/model/sequences.py (benches/nss_mdac/README.md has the sequences). Their post scripts read
+the waveforms through gatra/checks/waveforms.py.
+
+- settling, at IBIAS 1.7 uA: four residue steps of ±FS/2, two through the DAC path and two through the
+  input path, each read at the end of its 250 ns amplify phase and again at the end of the same step
+  with a 5 us amplify phase. error_pct_fs is the largest difference in percent of FS. The bench also
+  prints the output common mode at every amplify end (our row mdac_cm_error, 30 mV) and the largest
+  terminal-pair voltage of every thin-oxide device in the six bootstrap circuits (our row
+  bootstrap_device_voltage, 1.65 V). The input reaches only ±FS/4 here (below).
+- gain, at IBIAS 1.7 uA: ±FS/8 inputs at code 4 and codes 5 and 3 at zero input, each read after a
+  warm-up period. error_pct is the larger of the two paths' errors against 4, each taken from the
+  difference of two residues so that offsets cancel. A second, short transient at IBIAS 2.3 uA gives
+  idd_ua, the VDD source's current averaged over two whole periods, clock drivers and IBIAS included.
+
+## Figures
+
+From `signoff run signoff/nss_mdac.toml` in the CI run of commit 5ed8aed, on the schematic (the row
+items ROW/schematic; build/signoff/nss_mdac/spec/values.csv). The speed and accuracy rows run at IBIAS
+1.7 uA, the supply row at 2.3 uA and 1.2 V.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
+|---|---|---|---|---|---|---|---|
+| settling_error (%FS) | 0.0223 | 0.0141 | 0.0687 | 0.0121 | 0.0234 | at most 0.25 | 0.181 at ss_hot |
+| gain_error (%) | 0.506 | 0.366 | 0.856 | 0.356 | 0.593 | at most 2 | 1.14 at ss_hot |
+| supply_current (uA) | 47.6 | 42.8 | 48.0 | 48.1 | 52.3 | at most 60 | 7.7 at ff_hot |
+| mdac_cm_error (mV), ours | 9.4 | 4.3 | 18.2 | 21.5 | 39.3 | at most 30 | -9.3 at ff_hot |
+| bootstrap_device_voltage (V), ours | 1.448 | 1.404 | 1.478 | 1.395 | 1.388 | at most 1.65 | 0.172 at ss_hot |
+
+gain_error_mc reads 0.430 % to 0.735 % over the 40 mismatch samples at tt (the same run). The gain
+paths differ: the input path reads 4.019 at tt (+0.46 %) and the DAC path 3.980 (−0.51 %), and over the
+corners the input path lies between 3.997 and 4.019 and the DAC path between 3.966 and 3.986.
+
+mdac_cm_error misses its row at ff_hot, and only at the first amplify end of the run (−39.3 mV at
+0.5 us); the other nine amplify ends there stay within 14.8 mV. The run starts from the operating point
+of the reset, and the OTA's output common-mode loop is still moving when the first amplify phase ends.
+The row stays in signoff/pending.
+
+## Second measures
+
+- Gain at tt: the OTA's open-loop gain at IBIAS 1.7 uA is 66.9 dB (`signoff sim signoff/nss_mdac.toml
+  ota_loop --schematic --corner tt --samples 0 --at ibias_current=1.7u`), and β = 300/(300 + 1200 + 600
+  + 28.5) = 0.141 with the pair's input capacitance at tt, so 1/(Aβ) gives −0.32 %. The OTA alone in
+  the same network with ideal switches settles 0.337 % short of FS/2 (ota_step at tt, 1.7 uA). The
+  MDAC's DAC path reads −0.51 %, 0.19 points beyond both. Its input path reads +0.46 %, of the other
+  sign, and we have not found the cause. The row holds the larger of the two.
+- Supply at tt: `python benches/nss_mdac/branches.py` (operating point of the schematic in the reset
+  state at tt, IBIAS 2.3 uA, 1.2 V) sums the currents of every branch from VDD and IBIAS to 43.77 uA,
+  the same as the OTA's own ota_supply_current at tt (43.77 uA). The gain bench's whole-period average,
+  47.60 uA, is 3.83 uA more, which is what the clock drivers and switches draw on their edges; about
+  1.2 pF switched from 1.2 V at 2 MHz would be 2.9 uA.
+- Settling at ss_hot: the OTA alone settles its FS/2 step to 0.031 %FS in 240 ns with ideal switches,
+  7.40 time constants (doc/ota.md). The MDAC's worst step at ss_hot reaches 0.0687 %FS, 6.59 time
+  constants of its FS/2 step, so the switches, their parasitics and the clock edges cost about 0.8 of a
+  time constant. A factor of 2 in the time constant would show as a factor of about 20 in the error.
+
+## Faults
+
+Two planted faults of the specification exist as patches (tests/faults); their [[fault]] entries come
+with the layout. Applied to a copy of the working tree that became commit 5ed8aed and run on the schematic at tt
+(`signoff sim signoff/nss_mdac.toml settling` or `gain --schematic --corner tt --samples 0`):
+
+| fault | patch | figure | limit |
+|---|---|---|---|
+| tail_quarter | nine of the twelve output units of the OTA's tail mirror become dummies | settling error_pct_fs 7.80 %FS (mdac_cm_error 362 mV) | 0.25 %FS |
+| cf_doubled | a second 300 fF cap_cmim across each CF | gain error_pct 50.1 % | 2 % |
+
+## Weaknesses
+
+- The settling bench drives the input only to ±FS/4. With periods at ±FS/2, ngspice stopped on a time
+  step too small at the P1 edge after the input moved to or from full scale (ff_cold with trapezoidal
+  and gear integration, ff_hot and tt with gear). The bootstrap bench reaches full scale on one switch.
+- The device check reads the bootstrap's inner nets by their schematic names. On an extracted netlist
+  they may be renamed, and the settling run would then fail as a whole.
+- The gain bench measures CB1 only, and codes 3, 4 and 5 only. CB1 and CB2 differ by about 3 mV of
+  offset at tt.
+- A settling run takes about 9 minutes on one core on the schematic, and a gain run about 2 minutes, so
+  the 40-sample gain row costs about 84 core-minutes.
 
 ## Bias current
 

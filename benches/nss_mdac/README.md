@@ -20,7 +20,7 @@ The settling post script also prints each step and, for every bootstrap device, 
 
 The period is 500 ns with 250 ns in each phase. The non-overlap is 5 ns, P1E falls 2 ns before P1 and every edge takes 1 ns. The amplify phase ends at the period's end, and t_end is that instant.
 
-P1, P1E and P1A are high from time 0, so the operating point that ngspice finds is the reset of period 1. With every switch open at the operating point instead, the schematic at tt needed three periods for the output common mode to come back from 0.99 V to within 10 mV of VCMO, and its supply current was 74.7 uA, 73.0 uA and 53.8 uA in periods 1 to 3 against 45 uA to 49 uA afterwards (gain bench, IBIAS 2.3 uA). Started in reset, the first period was within 9 mV and 45.1 uA.
+P1, P1E and P1A are high from time 0, so the operating point that ngspice finds is the reset of period 1. With every switch open at the operating point instead, the schematic at tt needed three periods for the output common mode to come back from 0.99 V to within 10 mV of VCMO, and its supply current was 74.7 uA, 73.0 uA and 53.8 uA in periods 1 to 3 against 45 uA to 49 uA afterwards (`signoff sim signoff/nss_mdac.toml gain --schematic --corner tt --samples 0` with IBIAS 2.3 uA, on a draft of these benches that is not kept). Started in reset, the first period was within 9 mV and 45.1 uA in the same draft.
 
 ## Settling
 
@@ -39,13 +39,13 @@ The sequence runs twice. In the second pass the amplify phases of the measured p
 | 9 | −0.3 | 4 | 4 | −0.6 | |
 | 10 | 0 | 4 | 4 | −0.6 | input path |
 
-The input-path steps come from the waiting CB alone, which holds ±FS/4, while CA and the new sample are at 0. Every measured period thus has input 0, and each floating plate sits at VCM through the 5 us phase. An earlier sequence measured the input path with +FS/8 held in CA and CB, and at ff_hot on the schematic those outputs settled within 250 ns and then drifted by 0.48 mV/us to the end of the long phase, which read as 0.18 %FS of settling error. The DAC steps, with every plate at VCM, drifted by less than 0.01 mV/us.
+The input-path steps come from the waiting CB alone, which holds ±FS/4, while CA and the new sample are at 0. Every measured period thus has input 0, and each floating plate sits at VCM through the 5 us phase. An earlier sequence, a draft that is not kept, measured the input path with +FS/8 held in CA and CB, and at ff_hot on the schematic (`signoff sim signoff/nss_mdac.toml settling --schematic --corner ff_hot --samples 0`) those outputs settled within 250 ns and then drifted by 0.48 mV/us to the end of the long phase, which read as 0.18 %FS of settling error. The DAC steps, with every plate at VCM, drifted by less than 0.01 mV/us.
 
 The second pass is periods 11 to 20, with periods 13, 15, 18 and 20 stretched, and the transient is 20 × 500 ns + 4 × 4.75 us = 29 us. A sequence of odd length gets one period of input 0 and code 4 before its second pass, so that each stretched step uses the same CB as its twin. Without that period, a nine-period sequence gave the DAC step of period 3 an error of 0.26 %FS at tt, all of it an offset between CB1 and CB2 that held flat through the 5 us phase. A settled output further than 10 % of its step from the model's residue stops the post script, since the bench would then not be measuring the step it was meant to.
 
 The device check covers every pair (G-S, G-D, D-S, D-B, S-B, G-B) of every MOS device in gatra.blocks.bootstrap.DEVICES, in each of the six instances that gatra.blocks.nss_mdac places. The limit is 1.65 V. G-B is not counted at time points where the channel is inverted at both ends, that is with VGS and VGD of at least 0.665 V for an NMOS, or VSG and VDG of at least 0.665 V for a PMOS. That is the largest inversion level that the bootstrap bench reads off the kit at our corners (0.661 V at ss_cold, a threshold with 0.9 V of source-to-bulk bias plus 50 mV), so the exemption holds only where the channel is inverted at every corner. Thick-oxide devices (the bootstrap's protect device) are held to their own 3.3 V by benches/bootstrap/run.py and are left out here.
 
-Note that the input reaches only ±FS/4 here, so the bootstrapped gates stay about 0.15 V below their level at the ends of the input range. Two more periods at +FS/2 and −FS/2 were tried, and the schematic then stopped on a time step too small at the P1 edge after the input moved to or from a full-scale level, at ff_cold with trapezoidal and with gear integration and at ff_hot with gear.
+Note that the input reaches only ±FS/4 here, so the bootstrapped gates stay about 0.15 V below their level at the ends of the input range. Two more periods at +FS/2 and −FS/2 were tried in the same way on a draft sequence, and the schematic then stopped on a time step too small at the P1 edge after the input moved to or from a full-scale level, at ff_cold with trapezoidal and with gear integration and at ff_hot with gear.
 
 ## Gain
 
@@ -66,4 +66,4 @@ After the 4 us transient at 1.7 uA the deck sets IBIAS to 2.3 uA with `alterpara
 
 ## Running
 
-`signoff sim signoff/nss_mdac.toml settling --schematic --corner tt --samples 0`, and the same for gain. A post script can be rerun by hand on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
+`signoff sim signoff/nss_mdac.toml settling --schematic --corner tt --samples 0`, and the same for gain. A post script can also run alone on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
