@@ -17,7 +17,8 @@ GROUPED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds 
 # Every GDS that holds a device with a bulk terminal; the MIM tiles hold none, so they carry no record.
 TIED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
 	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/hv_*.gds build/tiles/gds/guarded_*.gds \
-	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds build/tiles/gds/detour_*.gds
+	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds build/tiles/gds/detour_*.gds \
+	build/tiles/gds/tg_*.gds build/tiles/gds/inv_*.gds
 
 .PHONY: all venv ota nss_mdac tiles check-centroid check-rings test clean
 

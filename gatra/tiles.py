@@ -1,5 +1,5 @@
 """The primitive grid that signoff/tiles.toml holds to DRC, LVS and extraction."""
-from gatra.primitives import caps, detour, mos, pairs, resistors, rings
+from gatra.primitives import caps, detour, mos, pairs, resistors, rings, switches
 
 # The DAC of one side: eight units D1 to D8 in the reference paper's common-centroid order, each pair
 # (i, 9 - i) used together, inside eight units of CS.
@@ -67,6 +67,19 @@ GRID = [
     (detour.detour, dict(kind="pmos", width="1u", length="1u", fingers=1, reach="4u", shield=True)),
     (detour.detour, dict(kind="nmos", width="10u", length="1u", fingers=10, reach="3u", shield=True)),
     (detour.detour, dict(kind="pmos", width="6u", length="0.5u", fingers=3, reach="1u", shield=False)),
+    # SWITCHES
+    # the MDAC's transmission gates and clock inverters, then the least and a larger size of each
+    (switches.transmission_gate, dict(nwidth="4u", pwidth="8u", fingers=2)),
+    (switches.transmission_gate, dict(nwidth="6u", pwidth="12u", fingers=3)),
+    (switches.transmission_gate, dict(nwidth="2u", pwidth="4u", fingers=1)),
+    (switches.transmission_gate, dict(nwidth="1u", pwidth="2u", fingers=1)),
+    (switches.transmission_gate, dict(nwidth="0.15u", pwidth="0.3u", fingers=1)),
+    (switches.transmission_gate, dict(nwidth="10u", pwidth="20u", length="0.5u", fingers=5)),
+    (switches.inverter, dict(nwidth="0.5u", pwidth="1u")),
+    (switches.inverter, dict(nwidth="1u", pwidth="2u")),
+    (switches.inverter, dict(nwidth="0.15u", pwidth="0.15u")),
+    (switches.inverter, dict(nwidth="4u", pwidth="8u", length="0.5u", fingers=2)),
+    (switches.inverter, dict(nwidth="2u", pwidth="1u", length="0.135u")),  # the nmos the taller
     # CAPACITORS
     (caps.mim, dict(width="2.4u", length="2.4u")),
     (caps.mim, dict(width="2.4u", length="9.3u", down="Metal3")),

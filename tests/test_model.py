@@ -661,7 +661,10 @@ def test_sampling_at_start():
     for node in ("p1", "p1e", "p1a"):
         assert held[node][0] == (0.0, 1.2)
         assert held[node][1:] == plain[node][3:]  # the first fall onwards
-    for node in set(pwl.NODES) - {"p1", "p1e", "p1a"}:
+    # CB2 samples in the reset of period 1 too, then keeps its own even periods
+    assert held["p1b"][:3] == held["p1a"][:3]
+    assert held["p1b"][3:] == plain["p1b"][1:]
+    for node in set(pwl.NODES) - {"p1", "p1e", "p1a", "p1b"}:
         assert held[node] == plain[node]
     assert level_at(held["p1"], 243e-9) == 1.2 and level_at(held["p1"], 245e-9) == 0.0
     assert level_at(held["p1e"], 240e-9) == 1.2 and level_at(held["p1e"], 242e-9) == 0.0

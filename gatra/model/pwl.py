@@ -198,8 +198,11 @@ def waveforms(pairs, clocks, order="common-centroid", amplify=None, sampling_at_
     non-overlap gap before each phase: to the phase-1 levels of a code pair ahead of P1 and to its
     phase-2 levels ahead of P2. amplify stretches the amplify phase of some periods (amplify_lengths).
 
-    With sampling_at_start, P1, P1E and P1A are high from time 0, so that the operating point that
-    ngspice finds is the reset of period 1 rather than a state with every switch open."""
+    With sampling_at_start, P1, P1E, P1A and P1B are high from time 0, so that the operating point that
+    ngspice finds is the reset of period 1 rather than a state with every switch open. P1B takes part
+    because CB2 delivers in period 1: left open at the operating point, its bottom plates float to
+    wherever leakage puts them, and their common-mode step in P2B moved the output common mode by
+    39 mV at the first amplify end at ff_hot."""
     if not isinstance(clocks, Clocks):
         raise ModelError(f"clocks must be a Clocks, got {clocks!r}")
     pairs = code_pairs(pairs, clocks.periods)
@@ -216,6 +219,8 @@ def waveforms(pairs, clocks, order="common-centroid", amplify=None, sampling_at_
         pulses["p2"].append(amplify_phase)
         odd = index % 2 == 0
         pulses["p1a" if odd else "p1b"].append(sample)
+        if sampling_at_start and index == 0:
+            pulses["p1b"].append(sample)
         pulses["p2b" if odd else "p2a"].append(amplify_phase)
 
         selection = dac.levels(current, delayed, order)

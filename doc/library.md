@@ -56,6 +56,8 @@ ring around a bare box and cannot see what lies inside, so its caller keeps thes
 | `rings.double_guard(tile, instances, ntap_net, ptap_net)` | an ntap ring inside a ptap ring, both recorded | (the tile's) |
 | `rings.guarded_mos(kind, width, length, fingers, double)` | one device without its own tap, in its rings, thin or thick oxide | D G S B, and NW or SUB for a double ring |
 | `detour.detour(kind, width, length, fingers, reach, shield)` | two devices joined around a wall by the grid router, the joining net shielded | IN OUT, and VSS or VDD |
+| `switches.transmission_gate(nwidth, pwidth, length, fingers)` | an sg13_lv_nmos beside an sg13_lv_pmos of twice its fingers, drains joined (A) and sources joined (B) on Metal2, each device with its own tap under a Metal2 rail | A B ON OFF VDD VSS |
+| `switches.inverter(nwidth, pwidth, length, fingers)` | an sg13_lv_nmos beside an sg13_lv_pmos of equal fingers, gates and drains joined on Metal2, each source taken round its drain strap to the Metal2 rail over its own tap | IN OUT VDD VSS |
 
 The blocks (gatra/blocks) are built from a netlist description: each block writes its schematic from
 the same table of instances and nets that it places and routes, so LVS holds the drawing to it. The
@@ -82,5 +84,5 @@ GDS without the library's help.
 
 Both fail, and never pass, on a missing or garbled record, an unreadable GDS or a layer that the kit
 does not know. The primitive grid of signoff/tiles.toml (gatra/tiles.py) holds the generators to
-signoff's DRC, LVS and extraction at 47 sizes, with the three characterisation benches of
+signoff's DRC, LVS and extraction at 76 sizes, with the three characterisation benches of
 benches/tiles/README.md.

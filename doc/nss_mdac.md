@@ -131,8 +131,8 @@ The benches of the MDAC take their clocks and DAC lines from it.
   proportion to D[n] + D[n−1] − 8.
 - Period 1 starts at t = 0. P1 rises after the non-overlap and is low again the non-overlap before T/2.
   P2 rises at T/2 and is low at T, so the amplify phase keeps its whole 250 ns. P1E falls the set early
-  time before P1 starts to fall. The MDAC's benches start with P1, P1E and P1A already high, so that
-  the operating point is the reset of period 1.
+  time before P1 starts to fall. The MDAC's benches start with P1, P1E, P1A and P1B already high, so
+  that the operating point is the reset of period 1 with both CBs sampling.
 - P1A is P1 in odd periods and P1B in even periods. P2A is P2 in even periods and P2B in odd periods, so
   CB1 samples in P1A and delivers in the next period's P2A.
 - The DAC lines switch in the middle of the non-overlap gap before each phase, so the edge time must
@@ -165,26 +165,30 @@ the waveforms through gatra/checks/waveforms.py.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` in the CI run of commit 5ed8aed, on the schematic (the row
+From `signoff run signoff/nss_mdac.toml` in the CI run of commit 36a396e, on the schematic (the row
 items ROW/schematic; build/signoff/nss_mdac/spec/values.csv). The speed and accuracy rows run at IBIAS
-1.7 uA, the supply row at 2.3 uA and 1.2 V.
+1.7 uA, the supply row at 2.3 uA and 1.2 V. mdac_cm_error comes from `signoff sim
+signoff/nss_mdac.toml settling --schematic --samples 0 --corner C` at each corner on the working tree
+that became the next commit, after the change below; its settling and device figures there equal
+those of the table to the printed digits.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|---|
 | settling_error (%FS) | 0.0223 | 0.0141 | 0.0687 | 0.0121 | 0.0234 | at most 0.25 | 0.181 at ss_hot |
 | gain_error (%) | 0.506 | 0.366 | 0.856 | 0.356 | 0.593 | at most 2 | 1.14 at ss_hot |
 | supply_current (uA) | 47.6 | 42.8 | 48.0 | 48.1 | 52.3 | at most 60 | 7.7 at ff_hot |
-| mdac_cm_error (mV), ours | 9.4 | 4.3 | 18.2 | 21.5 | 39.3 | at most 30 | -9.3 at ff_hot |
+| mdac_cm_error (mV), ours | 6.0 | 3.9 | 6.1 | 14.7 | 14.8 | at most 30 | 15.2 at ff_hot |
 | bootstrap_device_voltage (V), ours | 1.448 | 1.404 | 1.478 | 1.395 | 1.388 | at most 1.65 | 0.172 at ss_hot |
 
 gain_error_mc reads 0.430 % to 0.735 % over the 40 mismatch samples at tt (the same run). The gain
 paths differ: the input path reads 4.019 at tt (+0.46 %) and the DAC path 3.980 (−0.51 %), and over the
 corners the input path lies between 3.997 and 4.019 and the DAC path between 3.966 and 3.986.
 
-mdac_cm_error misses its row at ff_hot, and only at the first amplify end of the run (−39.3 mV at
-0.5 us); the other nine amplify ends there stay within 14.8 mV. The run starts from the operating point
-of the reset, and the OTA's output common-mode loop is still moving when the first amplify phase ends.
-The row stays in signoff/pending.
+The commit 36a396e run started each bench with CB2 open at the operating point, and mdac_cm_error
+then missed its row at ff_hot at the first amplify end only (−39.3 mV at 0.5 us; tt 9.4, ss_cold 4.3,
+ss_hot 18.2, ff_cold 21.5 mV). CB2 delivers in period 1, and its floating bottom plates made a
+common-mode step at P2B. The PWL writer now holds P1B high with P1 from time 0 as well, and the worst
+amplify end at ff_hot moved to 14.75 mV.
 
 ## Second measures
 

@@ -20,7 +20,7 @@ The settling post script also prints each step and, for every bootstrap device, 
 
 The period is 500 ns with 250 ns in each phase. The non-overlap is 5 ns, P1E falls 2 ns before P1 and every edge takes 1 ns. The amplify phase ends at the period's end, and t_end is that instant.
 
-P1, P1E and P1A are high from time 0, so the operating point that ngspice finds is the reset of period 1. With every switch open at the operating point instead, the schematic at tt needed three periods for the output common mode to come back from 0.99 V to within 10 mV of VCMO, and its supply current was 74.7 uA, 73.0 uA and 53.8 uA in periods 1 to 3 against 45 uA to 49 uA afterwards (`signoff sim signoff/nss_mdac.toml gain --schematic --corner tt --samples 0` with IBIAS 2.3 uA, on a draft of these benches that is not kept). Started in reset, the first period was within 9 mV and 45.1 uA in the same draft.
+P1, P1E, P1A and P1B are high from time 0, so the operating point that ngspice finds is the reset of period 1. P1B takes part because CB2 delivers in period 1: with it open at the operating point, CB2's bottom plates floated to wherever leakage put them, and their common-mode step at P2B moved the output common mode by 39.3 mV at the first amplify end at ff_hot (`signoff run signoff/nss_mdac.toml` on the working tree that became commit 5ed8aed); with P1B high at the start it was 14.75 mV there (`signoff sim signoff/nss_mdac.toml settling --schematic --samples 0 --corner ff_hot`). With every switch open at the operating point instead, the schematic at tt needed three periods for the output common mode to come back from 0.99 V to within 10 mV of VCMO, and its supply current was 74.7 uA, 73.0 uA and 53.8 uA in periods 1 to 3 against 45 uA to 49 uA afterwards (`signoff sim signoff/nss_mdac.toml gain --schematic --corner tt --samples 0` with IBIAS 2.3 uA, on a draft of these benches that is not kept). Started in reset, the first period was within 9 mV and 45.1 uA in the same draft.
 
 ## Settling
 
