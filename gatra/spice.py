@@ -36,6 +36,19 @@ def header(corner):
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def spiceinit(folder):
+    """The kit's .spiceinit in folder, set to one thread.
+
+    This ngspice ignores OMP_NUM_THREADS and evaluates the devices on two threads unless told."""
+    source = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.exists():
+        raise SimulationError(f"the kit's ngspice set-up is missing: {source}")
+    text = source.read_text()
+    path = Path(folder) / ".spiceinit"
+    path.write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
+    return path
+
+
 def run(deck, folder=None):
     """ngspice's output of deck (text) in folder, or in a folder of its own; an error fails."""
     if folder is None:
@@ -43,12 +56,7 @@ def run(deck, folder=None):
             return run(deck, Path(scratch))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.exists():
-        raise SimulationError(f"the kit's ngspice set-up is missing: {spiceinit}")
-    # This ngspice ignores OMP_NUM_THREADS and evaluates the devices on two threads unless told.
-    text = spiceinit.read_text()
-    (folder / ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
+    spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     # Benches include $ROOT/build/..., which signoff sets to the project's root
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1", ROOT=str(ROOT))

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gatra import kit, tiles
+from gatra import kit, spice, tiles
 from gatra.primitives import caps
 from gatra.tile import NAME_ATTRIBUTE, read_groups
 
@@ -207,8 +207,7 @@ def test_extracted_mean_unit_against_sheet():
 def _run_deck(tmp_path, units, extra=(), open_unit=None):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
-    spiceinit = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    spice.spiceinit(tmp_path)
     netlist = "\n".join(units.subcircuits())
     if open_unit:
         netlist = netlist.replace(f" TOP {open_unit} mim_", " TOP floating mim_")

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -91,7 +90,7 @@ def bench():
 
 def ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    spice.spiceinit(folder)
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK=kit.KIT, ROOT=str(spice.ROOT)), timeout=120)

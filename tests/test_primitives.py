@@ -1,13 +1,12 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from gatra import kit
+from gatra import kit, spice
 from gatra.primitives import caps, mos, pairs, resistors, rings
 
 
@@ -120,7 +119,7 @@ def test_megohm_rhigh_length():
 
 def test_megohm_rhigh_length_against_the_kit_model(tmp_path):
     length = resistors.squares("rhigh", 2e6)
-    shutil.copy(Path(kit.pdk_root()) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
+    spice.spiceinit(tmp_path)
     (tmp_path / "deck.sp").write_text(
         "rhigh of 2 MOhm\n.lib cornerRES.lib res_typ\n"
         f"XR1 a 0 0 rhigh w=0.5u l={length / 1000}u b=0 m=1\nV1 a 0 1\n"

@@ -5,12 +5,12 @@ Usage: python benches/ota/headroom.py [SCHEMATIC] (default build/spice/ota.spice
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from gatra import spice
 from gatra.spice import CORNERS
 
 SWING = 0.6  # differential output at each extreme, V (FS/2)
@@ -120,7 +120,7 @@ def output_vdsat(rows, side):
 
 def run(netlist, corner, swing, found):
     with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+        spice.spiceinit(folder)
         Path(folder, "deck.sp").write_text(deck(netlist, corner, swing, found))
         env = dict(os.environ, PDK="ihp-sg13g2")
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env, timeout=120)

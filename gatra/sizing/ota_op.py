@@ -112,7 +112,7 @@ def ngspice(text, folder):
         raise SizingError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    spice.spiceinit(folder)
     (folder / "run.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
