@@ -165,30 +165,28 @@ the waveforms through gatra/checks/waveforms.py.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` in the CI run of commit 36a396e, on the schematic (the row
+From `signoff run signoff/nss_mdac.toml` in the CI run of commit 66f6888, on the schematic (the row
 items ROW/schematic; build/signoff/nss_mdac/spec/values.csv). The speed and accuracy rows run at IBIAS
-1.7 uA, the supply row at 2.3 uA and 1.2 V. mdac_cm_error comes from `signoff sim
-signoff/nss_mdac.toml settling --schematic --samples 0 --corner C` at each corner on the working tree
-that became the next commit, after the change below; its settling and device figures there equal
-those of the table to the printed digits.
+1.7 uA, the supply row at 2.3 uA and 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|---|
 | settling_error (%FS) | 0.0223 | 0.0141 | 0.0687 | 0.0121 | 0.0234 | at most 0.25 | 0.181 at ss_hot |
 | gain_error (%) | 0.506 | 0.366 | 0.856 | 0.356 | 0.593 | at most 2 | 1.14 at ss_hot |
-| supply_current (uA) | 47.6 | 42.8 | 48.0 | 48.1 | 52.3 | at most 60 | 7.7 at ff_hot |
+| supply_current (uA) | 48.8 | 43.2 | 49.0 | 49.3 | 53.5 | at most 60 | 6.5 at ff_hot |
 | mdac_cm_error (mV), ours | 6.0 | 3.9 | 6.1 | 14.7 | 14.8 | at most 30 | 15.2 at ff_hot |
 | bootstrap_device_voltage (V), ours | 1.448 | 1.404 | 1.478 | 1.395 | 1.388 | at most 1.65 | 0.172 at ss_hot |
 
-gain_error_mc reads 0.430 % to 0.735 % over the 40 mismatch samples at tt (the same run). The gain
-paths differ: the input path reads 4.019 at tt (+0.46 %) and the DAC path 3.980 (−0.51 %), and over the
-corners the input path lies between 3.997 and 4.019 and the DAC path between 3.966 and 3.986.
+gain_error_mc reads 0.409 % to 0.735 % over the 40 mismatch samples at tt (the same run). The gain
+paths differ: the input path reads 4.016 at tt (+0.40 %) and the DAC path 3.980 (−0.51 %), and over the
+corners the input path lies between 3.997 and 4.016 and the DAC path between 3.966 and 3.986.
 
-The commit 36a396e run started each bench with CB2 open at the operating point, and mdac_cm_error
-then missed its row at ff_hot at the first amplify end only (−39.3 mV at 0.5 us; tt 9.4, ss_cold 4.3,
-ss_hot 18.2, ff_cold 21.5 mV). CB2 delivers in period 1, and its floating bottom plates made a
-common-mode step at P2B. The PWL writer now holds P1B high with P1 from time 0 as well, and the worst
-amplify end at ff_hot moved to 14.75 mV.
+The CI run of commit 36a396e started each bench with CB2 open at the operating point, and
+mdac_cm_error then missed its row at ff_hot at the first amplify end only (−39.3 mV at 0.5 us; tt 9.4,
+ss_cold 4.3, ss_hot 18.2, ff_cold 21.5 mV). CB2 delivers in period 1, and its floating bottom plates
+made a common-mode step at P2B. The PWL writer now holds P1B high with P1 from time 0 as well, which
+gives the figures above. The same change raised the supply figure at tt from 47.60 uA to 48.77 uA (its
+window starts in period 2), and we have not split that difference further.
 
 ## Second measures
 
@@ -196,13 +194,13 @@ amplify end at ff_hot moved to 14.75 mV.
   ota_loop --schematic --corner tt --samples 0 --at ibias_current=1.7u`), and β = 300/(300 + 1200 + 600
   + 28.5) = 0.141 with the pair's input capacitance at tt, so 1/(Aβ) gives −0.32 %. The OTA alone in
   the same network with ideal switches settles 0.337 % short of FS/2 (ota_step at tt, 1.7 uA). The
-  MDAC's DAC path reads −0.51 %, 0.19 points beyond both. Its input path reads +0.46 %, of the other
+  MDAC's DAC path reads −0.51 %, 0.19 points beyond both. Its input path reads +0.40 %, of the other
   sign, and we have not found the cause. The row holds the larger of the two.
 - Supply at tt: `python benches/nss_mdac/branches.py` (operating point of the schematic in the reset
   state at tt, IBIAS 2.3 uA, 1.2 V) sums the currents of every branch from VDD and IBIAS to 43.77 uA,
   the same as the OTA's own ota_supply_current at tt (43.77 uA). The gain bench's whole-period average,
-  47.60 uA, is 3.83 uA more, which is what the clock drivers and switches draw on their edges; about
-  1.2 pF switched from 1.2 V at 2 MHz would be 2.9 uA.
+  48.77 uA, is 5.00 uA more, which is what the clock drivers, switches and bootstrap circuits draw on
+  their edges; about 1.2 pF switched from 1.2 V at 2 MHz would be 2.9 uA.
 - Settling at ss_hot: the OTA alone settles its FS/2 step to 0.031 %FS in 240 ns with ideal switches,
   7.40 time constants (doc/ota.md). The MDAC's worst step at ss_hot reaches 0.0687 %FS, 6.59 time
   constants of its FS/2 step, so the switches, their parasitics and the clock edges cost about 0.8 of a
@@ -228,8 +226,8 @@ with the layout. Applied to a copy of the working tree that became commit 5ed8ae
   they may be renamed, and the settling run would then fail as a whole.
 - The gain bench measures CB1 only, and codes 3, 4 and 5 only. CB1 and CB2 differ by about 3 mV of
   offset at tt.
-- A settling run takes about 9 minutes on one core on the schematic, and a gain run about 2 minutes, so
-  the 40-sample gain row costs about 84 core-minutes.
+- A settling run takes about 8.3 minutes on one core on the schematic, and a gain run about 1.9 minutes
+  (the CI run of commit 66f6888), so the 40-sample gain row costs about 76 core-minutes.
 
 ## Bias current
 
