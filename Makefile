@@ -11,14 +11,14 @@ export PDK := ihp-sg13g2
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 # Every GDS that holds matched groups: the blocks and the grid's pairs, mirrors, arrays and strings.
-GROUPED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
+GROUPED = build/gds/ota.gds build/gds/nss_mdac.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
 	build/tiles/gds/mimarray_*.gds build/tiles/gds/rstring_*.gds
 
 # Every GDS that holds a device with a bulk terminal; the MIM tiles hold none, so they carry no record.
-TIED = build/gds/ota.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
+TIED = build/gds/ota.gds build/gds/bootstrap.gds build/gds/nss_mdac.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
 	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/hv_*.gds build/tiles/gds/guarded_*.gds \
 	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds build/tiles/gds/detour_*.gds \
-	build/tiles/gds/tg_*.gds build/tiles/gds/inv_*.gds
+	build/tiles/gds/tg_*.gds build/tiles/gds/inv_*.gds build/tiles/gds/line_driver_*.gds build/tiles/gds/dac_switch_*.gds
 
 .PHONY: all venv ota nss_mdac tiles check-centroid check-rings test clean
 

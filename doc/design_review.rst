@@ -16,7 +16,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - The output common mode followed the load's VGS and rhigh, about 0.41 V to 0.79 V over the corners, which pushes an output device into triode at ±FS/2.
      - serious
      - A second-stage common-mode amplifier compares the sense midpoint with VCMO and drives the NMOS load gates, with an Icm trim current. The VCMO port is back. Output devices are sized for VDsat_p + VDsat_n ≤ 0.40 V at ss_hot.
-     - Row ota_cm_error of signoff/nss_mdac.toml (bench ota_loop, every corner). benches/ota/headroom.py prints VDS − VDsat of every OTA device at both output extremes and every corner on the schematic, and fails if the output pair needs more than 0.40 V of VDsat at ss_hot (its own checks in tests/test_headroom.py). The MDAC's settling bench drives residue steps of ±FS/2 through the DAC path and through the input path, and its gain bench reads ±FS/2 outputs from ±FS/8 inputs, both with our row mdac_cm_error on the output common mode at every amplify end; they run on the MDAC's schematic until its layout exists (doc/nss_mdac.md).
+     - Row ota_cm_error of signoff/nss_mdac.toml (bench ota_loop, every corner). benches/ota/headroom.py prints VDS − VDsat of every OTA device at both output extremes and every corner on the schematic, and fails if the output pair needs more than 0.40 V of VDsat at ss_hot (its own checks in tests/test_headroom.py). The MDAC's settling bench drives residue steps of ±FS/2 through the DAC path and through the input path, and its gain bench reads ±FS/2 outputs from ±FS/8 inputs, both with our row mdac_cm_error on the output common mode at every amplify end; they run on the extracted MDAC (doc/nss_mdac.md).
    * - 2
      - The rhigh sense resistors and the load gates put a pole below the crossover of both CM loops, so the margin could be negative.
      - serious
@@ -46,12 +46,12 @@ The review of the plan found ten faults before any design work, and one more (11
      - A patch to a generator leaves the built views as they were, so signoff would not see the fault.
      - moderate
      - Each [[fault]] has a build command that remakes what its patch touches. The Metal2 short is drawn in the layout generator, not in the netlist description.
-     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml with build = "make ota", which the faults check shows failing lvs. The guard-ring fault of the specification is built as ring_opened, a command entry in signoff/nss_mdac.toml and signoff/tiles.toml whose build remakes the OTA or the tiles, and the two centroid patches exist on the grid's DAC array in signoff/tiles.toml. The tail, CF and MDAC centroid faults are not built yet, and the Metal2 short must also remake the MDAC GDS once that exists.
+     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml whose build (``make ota nss_mdac``) remakes the OTA and the MDAC, which the faults check shows failing lvs. The guard-ring fault of the specification is built as ring_opened, a command entry in signoff/nss_mdac.toml and signoff/tiles.toml whose build remakes the OTA or the tiles. tail_quarter (``make ota nss_mdac``, must fail spec:settling_error), cf_doubled (``make nss_mdac``, must fail spec:gain_error) and the two MDAC centroid patches (``make nss_mdac``, must fail ``make check-centroid``) are [[fault]] entries of signoff/nss_mdac.toml, each patching the generator or the description and remaking the views from it. FAULT_RUN
    * - 8
      - Swapping DAC units 3 and 4 leaves the group's centroid in place.
      - moderate
      - Each pair of units that is selected together, (i, 9 − i), is a matched group of its own.
-     - gatra/checks/centroid.py (``make check-centroid``, in ``make test``) with its tests in tests/test_centroid.py. The capacitor array generator records every selection pair as a group, and two [[fault]] entries in signoff/tiles.toml plant a moved unit and a swap of units 3 and 4 in the grid's DAC array, each of which the faults check shows failing the centroid test. The MDAC's own DAC and its two patches are not built yet.
+     - gatra/checks/centroid.py (``make check-centroid``, in ``make test``, over build/gds/nss_mdac.gds among others) with its tests in tests/test_centroid.py. The capacitor array generator records every selection pair as a group. Two [[fault]] entries in signoff/tiles.toml plant a moved unit and a swap of units 3 and 4 in the grid's DAC array, and two in signoff/nss_mdac.toml (dac_unit_moved, which moves D1 into the dummy ring, and dac_units_swapped) do the same in the MDAC's arrays. FAULT_RUN_8
    * - 9
      - A load error of 0.05 % of VREF is a code-dependent DAC error near −65 dBc.
      - moderate
@@ -90,11 +90,15 @@ Review of the unit change
      - serious
      - The buffer is sized by gm (at least 120 uS at ss_hot from a PTAT bias) with 2 pF to 2.5 pF of decoupling, the vref bench's DAC model returns its top plates with the OTA's time constant, and a row of our own holds the error at the end of the sample phase.
      - Not built yet (bandgap and its vref bench).
+   * - L8
+     - The first extraction of the MDAC read a stage gain of 4.31 at tt (7.8 % error, against 4.016 on the schematic) and 4.28 to 4.33 at every corner (``signoff sim signoff/nss_mdac.toml gain --samples 0`` on the first routed layout, not kept). The array ran the Metal4 bottom-plate tracks of different capacitors side by side over whole columns, and the extracted netlist had 107 fF from CA's bottom plates to CB2's and 43 fF from CB1's to CB2's. A waiting CB holds its sample on a floating bottom plate for a whole period, and it took up a share of CA's steps, which shows as a memory of the previous input.
+     - ``caps.mim_array`` puts a DUM track on each side of every bottom-plate track, tied to the bottom row of dummies, and with ``shielded`` it puts the named buses first, each with a DUM line below it. The MDAC shields CB1 and CB2 that way, and the top level routes their bottom-plate nets between VSS rails, as it does the summing nodes and the inputs.
+     - tests/test_caps.py (no two bottom-plate tracks side by side, the shielded buses). After the change the largest coupling of a CB bottom plate to another stepping net is 9.2 fF (CB1 to CA on the p side) and the gain read 4.0017 on the input path and 3.9762 on the DAC path at tt, 0.595 % (``signoff sim signoff/nss_mdac.toml gain --samples 0 --corner tt`` on the layout before the router's notch fill, which changes no net). The run below holds every corner.
 
 Cases from the second review
 ----------------------------
 
-None of these is closed yet, because the bandgap, the sndr bench and the MDAC's layout do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md). Case 4 is carried on the MDAC's side by its schematic benches.
+None of these is closed yet, because the bandgap and the sndr bench do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md). Case 4 is carried on the MDAC's side by its benches on the extracted MDAC, and case 2 needs the sndr bench, which has the laid-out MDAC to measure now.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +115,7 @@ None of these is closed yet, because the bandgap, the sndr bench and the MDAC's 
    * - 2
      - Sampling distortion not seen by sndr. The loop takes the input sampling as ideal, so a cubic sampling error at ss_cold reaches no row.
      - The extracted stage's sampled charge is measured against input over the whole −1 dBFS range at every corner, and the sndr loop applies that curve.
-     - Not built yet (MDAC, sndr bench)
+     - Not built yet (sndr bench)
    * - 3
      - Bandgap noise not in sndr. VREF noise reaches the stage unshaped, and no bench includes it.
      - The extracted bandgap's VREF noise is simulated at each corner with folding, and the sndr loop multiplies it by the DAC code.
@@ -119,7 +123,7 @@ None of these is closed yet, because the bandgap, the sndr bench and the MDAC's 
    * - 4
      - IBIAS_OUT never measured.
      - IBIAS_OUT is measured into an NMOS diode at every corner and over mismatch, with a project row, and the MDAC benches are driven with the current measured at that corner.
-     - The MDAC's settling and gain benches run at IBIAS 1.7 uA and the supply current at 2.3 uA (benches/nss_mdac, on the schematic until the layout exists; doc/nss_mdac.md). The bandgap's IBIAS_OUT row is not built yet. The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
+     - The MDAC's settling and gain benches run at IBIAS 1.7 uA and the supply current at 2.3 uA (benches/nss_mdac, on the extracted MDAC; doc/nss_mdac.md). The bandgap's IBIAS_OUT row is not built yet. The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
 
 Cases found while building the library
 --------------------------------------

@@ -4,11 +4,11 @@ from pathlib import Path
 
 BLOCKS = {
     "ota": "gatra.blocks.ota",
-}
-# Blocks whose layout is not drawn yet: only their schematic is written.
-SCHEMATICS = {
+    "bootstrap": "gatra.blocks.bootstrap",
     "nss_mdac": "gatra.blocks.nss_mdac",
 }
+# Blocks whose layout is not drawn: only their schematic is written.
+SCHEMATICS = {}
 
 
 def build(out, names=None):

@@ -752,6 +752,12 @@ class GridRouter:
             raise RouteError(f"pin {_describe(pin)} of net {net} lies outside the routing area {self.area}")
         half = R["via_size"] // 2
         along, across = (R["via_endcap"], R["via_enclosure"]) if box.width() >= box.height() else (R["via_enclosure"], R["via_endcap"])
+        # A run on the pin's own metal ends a via endcap past its last node, which must stay on the pin.
+        if pin.layer in DIRECTION:
+            if DIRECTION[pin.layer] == "x":
+                along = R["via_endcap"]
+            else:
+                across = R["via_endcap"]
         left, right = box.left + half + along, box.right - half - along
         bottom, top = box.bottom + half + across, box.top - half - across
         if left > right or bottom > top:
@@ -1152,6 +1158,71 @@ class GridRouter:
                 raise RouteError(f"net {net}: its pins touch, so it has no wire to shield")
             self._shield(net, pins, quiet, quiet_pins, quiet_access, parts)
         return list(self.routed[net])
+
+    def widen(self):
+        """Grows each short piece of the router's metal under the least area (Mn.d) along its wire, or else to
+        a square. Call it once, after the last net.
+
+        A via from Metal2 straight up to Metal4 leaves a Metal3 landing of 200 by 290 nm, under Mn.d.
+        """
+        space = R["metal_wide_space"]
+        grid = R["grid"]
+
+        def up(value):
+            return -(-value // grid) * grid
+
+        for metal in self.metals:
+            drawn = db.Region([box for _, layer, box in self.drawn if layer == metal])
+            merged = db.Region(self.tile.cell.begin_shapes_rec(kit.layer(self.tile.layout, metal))).merged()
+            for polygon in merged.interacting(drawn).each():
+                box = polygon.bbox()
+                if polygon.area() >= R["metal_min_area"]:
+                    continue
+                rest = merged - db.Region(polygon)
+                along = DIRECTION[metal] == "x"
+                length = up(-(-R["metal_min_area"] // (box.height() if along else box.width())))
+                grow = up(-(-(length - (box.width() if along else box.height())) // 2))
+                square = up((PAD[metal] - min(box.width(), box.height())) // 2)
+                if along:
+                    candidates = [box.enlarged(grow, 0), db.Box(box.left - 2 * grow, box.bottom, box.right, box.top),
+                                  db.Box(box.left, box.bottom, box.right + 2 * grow, box.top)]
+                else:
+                    candidates = [box.enlarged(0, grow), db.Box(box.left, box.bottom - 2 * grow, box.right, box.top),
+                                  db.Box(box.left, box.bottom, box.right, box.top + 2 * grow)]
+                candidates.append(box.enlarged(square, square))
+                for candidate in candidates:
+                    if rest.interacting(db.Region(candidate.enlarged(space, space))).is_empty():
+                        self.tile.box(metal, candidate)
+                        break
+                else:
+                    raise RouteError(f"{metal} piece {box} of the router is under the least area of rule Mn.d, "
+                                     "and no widening keeps the metal's space")
+
+    def fill_notches(self):
+        """Closes each gap under the wide-line space between pieces of one net's metal that the router
+        drew, where the fill keeps that space from every other shape. Call it after widen().
+
+        Rails, caps and plates of one quiet net, drawn for different shielded nets, can end a few tens of
+        nanometres apart, which DRC reads as a notch (Mn.b) or a wide-line space (Mn.e). The fill is the
+        net's metal grown and shrunk by half the space, less the metal itself.
+        """
+        half = GRID_METAL_SPACE // 2 - 2  # closes gaps up to 235 nm, one grid step under the space
+        for metal in self.metals:
+            nets = {}
+            for net, layer, box in self.drawn:
+                if layer == metal:
+                    nets.setdefault(net, []).append(box)
+            for net, boxes in nets.items():
+                everything = db.Region(self.tile.cell.begin_shapes_rec(kit.layer(self.tile.layout, metal))).merged()
+                own = everything.interacting(db.Region(boxes))
+                fill = own.sized(half).sized(-half) - own
+                if fill.is_empty():
+                    continue
+                others = everything - own
+                if not others.interacting(fill.sized(GRID_METAL_SPACE)).is_empty():
+                    raise RouteError(f"{metal} of net {net} leaves a gap near {fill.bbox()} under the "
+                                     f"{GRID_METAL_SPACE} nm space that no fill can close")
+                self.tile.shapes(metal).insert(fill)
 
     def _span_nodes(self, level, nodes):
         _, low, high, across = self._run_shapes(level, nodes)

@@ -80,6 +80,11 @@ GRID = [
     (switches.inverter, dict(nwidth="0.15u", pwidth="0.15u")),
     (switches.inverter, dict(nwidth="4u", pwidth="8u", length="0.5u", fingers=2)),
     (switches.inverter, dict(nwidth="2u", pwidth="1u", length="0.135u")),  # the nmos the taller
+    # the MDAC's line driver and DAC switch, then one with more fingers in its second stage or its gate
+    (switches.line_driver, dict(first=("0.5u", "1u", 1), second=("1u", "2u", 1))),
+    (switches.line_driver, dict(first=("1u", "2u", 1), second=("4u", "8u", 2))),
+    (switches.dac_switch, dict(nwidth="1u", pwidth="2u", low_width="1u")),
+    (switches.dac_switch, dict(nwidth="4u", pwidth="8u", low_width="2u", length="0.5u", fingers=2)),
     # CAPACITORS
     (caps.mim, dict(width="2.4u", length="2.4u")),
     (caps.mim, dict(width="2.4u", length="9.3u", down="Metal3")),

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from gatra import spice
+from gatra.tile import NET_ATTRIBUTE
 from gatra.blocks import bootstrap
 from gatra.primitives import caps
 
@@ -69,6 +70,29 @@ def test_only_the_boosted_drain_is_thick_oxide():
 def test_boosted_gate_net():
     assert sorted(bootstrap.nets()["GATE"]) == sorted([("switch", "G"), ("charge", "G"), ("lift", "D"),
                                                        ("follow", "G"), ("sense", "G"), ("protect", "D")])
+
+
+# LAYOUT
+
+@pytest.fixture(scope="module")
+def layout():
+    return bootstrap.build()
+
+
+def test_every_port_has_a_pin(layout):
+    assert all(layout.pins[port] for port in bootstrap.PORTS)
+    assert {pin.layer for port in bootstrap.PORTS for pin in layout.pins[port]} <= {"Metal3", "Metal4"}
+
+
+def test_every_bulk_is_tied(layout):
+    for device, (_, _, pins) in bootstrap.DEVICES.items():
+        if "B" in pins:
+            assert layout.instances[device].property(NET_ATTRIBUTE) == f"gatra_net=B:{pins['B']}"
+
+
+def test_layout_fits_under_a_third_of_the_array(layout):
+    assert layout.bbox.left >= 0 and layout.bbox.bottom >= 0
+    assert layout.bbox.right <= bootstrap.WIDTH
 
 
 # BENCH

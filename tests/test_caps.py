@@ -174,8 +174,8 @@ def test_bad_counts_fail_clearly():
         caps.mim_array("5.8u", 2, 2, dummies=-1, layout=kit.new_layout())
     with pytest.raises(kit.KitError, match="columns must be a whole number"):
         caps.mim_array("5.8u", 0, 2, layout=kit.new_layout())
-    with pytest.raises(kit.KitError, match="needs 17 bottom-plate tracks, and only 16 fit"):
-        caps.mim_array("5.8u", 1, 17, layout=kit.new_layout())
+    with pytest.raises(kit.KitError, match="needs 9 bottom-plate tracks with a DUM track beside each, and only 8 fit"):
+        caps.mim_array("5.8u", 1, 9, layout=kit.new_layout())
 
 
 # BENCH
@@ -249,3 +249,37 @@ def test_deck_prints_nothing_for_an_open_unit(units, tmp_path):
     figures, output = _run_deck(tmp_path, units, open_unit="U5")
     assert figures == {}
     assert "no figures" in output
+
+
+def test_no_two_bottom_plate_tracks_side_by_side():
+    layout = kit.new_layout()
+    tile = caps.mim_array("7.02u", 6, 6, ["ABCCBA", "1FABF2", "C3BA4C", "C5AB6C", "7FBAF8", "ABCCBA"],
+                          {"A": "CA", "B": "CB1", "C": "CB2", "F": "CF", **{str(unit): f"D{unit}" for unit in range(1, 9)}},
+                          pairs=[(f"D{unit}", f"D{9 - unit}") for unit in range(1, 5)], layout=layout)
+    tracks = [box for box in (shape.bbox() for shape in tile.shapes("Metal4").each()) if box.width() == caps.TRACK]
+    vias3 = [shape.bbox().center().x for shape in tile.shapes("Via3").each()]
+    signal = sorted(box.center().x for box in tracks if box.center().x in vias3)
+    shield = sorted(box.center().x for box in tracks if box.center().x not in vias3)
+    assert len(signal) == 36 and shield
+    for left, right in zip(signal, signal[1:]):
+        if right - left < 3 * caps.TRACK_PITCH:
+            assert any(left < x < right for x in shield), (left, right)
+    for x in signal:
+        assert x - caps.TRACK_PITCH in shield and x + caps.TRACK_PITCH in shield
+
+
+def test_shielded_buses_lie_between_dum_lines():
+    layout = kit.new_layout()
+    tile = caps.mim_array("5.8u", 2, 2, ["AB", "CA"], {"A": "P", "B": "Q", "C": "R"}, centred=[], shielded=["Q"],
+                          layout=layout)
+    bus = {port: tile.pins[port][0].box for port in ("P", "Q", "R")}
+    lines = [box for box in (shape.bbox() for shape in tile.shapes("Metal3").each())
+             if box.height() == caps.BUS and box.width() > 2 * caps.BUS and box not in bus.values()]
+    assert len(lines) == 1
+    assert bus["Q"].bottom - lines[0].top == caps.BUS_PITCH - caps.BUS
+    assert lines[0].bottom > max(bus["P"].top, bus["R"].top)
+    with pytest.raises(kit.KitError, match="shielded="):
+        caps.mim_array("5.8u", 2, 2, ["AB", "BA"], {"A": "P", "B": "Q"}, shielded=["Z"], layout=kit.new_layout())
+    with pytest.raises(kit.KitError, match="shielded="):
+        caps.mim_array("5.8u", 2, 2, ["AB", "BA"], {"A": "P", "B": "Q"}, shielded=["Q"], dummies=0,
+                       layout=kit.new_layout())

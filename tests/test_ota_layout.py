@@ -138,3 +138,14 @@ def test_missing_device_fails(built):
         ota._pin(tile, "pair", "B")
     with pytest.raises(kit.KitError, match="no port"):
         tile.add_pin("NOPORT", "Metal5", db.Box(0, 0, 1, 1))
+
+
+def test_every_port_leaves_on_topmetal1_at_the_top_edge(built):
+    tile, _, _, _ = built
+    edge = tile.bbox.top
+    exits = {port: [pin for pin in tile.pins[port] if pin.layer == "TopMetal1"] for port in ota.PORTS}
+    assert all(len(pins) == 1 and pins[0].box.top == edge for pins in exits.values())
+    centres = sorted(pins[0].box.center().x for pins in exits.values())
+    assert min(b - a for a, b in zip(centres, centres[1:])) >= 2 * kit.RULES["topmetal1_width"]
+    # the MDAC turns the OTA about the middle of these two, which must lie on the 5 nm grid
+    assert (exits["INP"][0].box.center().x + exits["INN"][0].box.center().x) % 10 == 0

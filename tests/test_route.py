@@ -485,3 +485,34 @@ def test_channel_pair_needs_as_many_pins():
     router.pair("P", "N")
     with pytest.raises(route.RouteError, match="already in a pair"):
         router.pair("N", "Q")
+
+
+# FILLS AFTER ROUTING
+def _filled(boxes, other=None):
+    layout = kit.new_layout()
+    tile = Tile("fills", layout, ["A"])
+    router = route.GridRouter(tile, area=db.Box(-5000, -5000, 30000, 50000))
+    if other:
+        tile.box("Metal3", db.Box(*other))
+        router = route.GridRouter(tile, area=db.Box(-5000, -5000, 30000, 50000))
+    for box in boxes:
+        router._draw("VSS", "Metal3", db.Box(*box))
+    router.fill_notches()
+    return db.Region(tile.cell.shapes(kit.layer(layout, "Metal3"))).merged()
+
+
+def test_fill_closes_a_notch_of_one_net():
+    # a shield cap 235 nm from a plate of the same net, beside its rail
+    region = _filled([(12900, 42185, 13100, 44645), (11855, 44400, 13145, 44600), (13380, 43355, 22000, 44645)])
+    assert region.space_check(route.GRID_METAL_SPACE).count() == 0
+    assert region.count() == 1
+
+
+def test_fill_leaves_a_legal_gap():
+    region = _filled([(0, 0, 200, 2000), (440, 0, 640, 2000)])
+    assert region.count() == 2
+
+
+def test_fill_next_to_another_net_fails():
+    with pytest.raises(route.RouteError, match="no fill can close"):
+        _filled([(0, 0, 200, 2000), (300, 0, 500, 2000)], other=(0, 2150, 500, 2500))

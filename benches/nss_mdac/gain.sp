@@ -20,6 +20,10 @@ xmdac inp inn outp outn vcmo vrefp vrefn vcm vcmi ibias p1 p1e p2 p1a p1b p2a p2
 cloadp outp 0 {c_load}
 cloadn outn 0 {c_load}
 
+* The sparse KLU solver gives the same waveforms as the default solver on the extracted MDAC, in
+* about half the time.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -113,6 +113,13 @@ RING_CLEARANCE = "0.5u"
 RINGS = {"guard_ntap": "VDD", "guard_ptap": "VSS"}
 SHIELDED = ("INP", "INN")  # from the pair's gates to their Metal5 tracks
 PAIRS = (("INP", "INN"), ("OUTP", "OUTN"), ("O1N", "O1P"))  # routed as mirrors, at equal length
+# Each port leaves the channel on a TopMetal1 strap that rises from its track to the cell's top edge,
+# over the upper rows, where the MDAC takes it. The x is the nearest to the one given here where the
+# TopVia1 pad keeps its space from the other tracks. INP and INN leave mirrored about the pair's middle.
+# OUTP and OUTN are stretched along their tracks to leave on the side of the input that they feed back
+# to, so that the MDAC's two halves do not cross.
+EXITS = {"OUTN": 3000, "VSS": 8000, "IBIAS": 12000, "INP": 35980, "INN": 55340, "VCMO": 59000, "VDD": 70000,
+         "OUTP": 88300}
 LAYOUT_CHOICES = dict({"pair": {"tap": False}}, **{cap: {"down": "Metal4"} for pair in CAPS.items() for cap in pair})
 
 
@@ -203,6 +210,7 @@ def _build(layout, name):
     router.route()
     for port in PORTS:
         top.add_pin(port, "Metal5", router.track(port))
+    _exits(top, {port: router.track(port) for port in PORTS})
 
     # BULK TIES
     for device, (_, _, pins) in DEVICES.items():
@@ -215,6 +223,46 @@ def _build(layout, name):
                                   if child.cell.cell_index() == top.instances[name].cell_index))
     top.spice = subcircuit(made)
     return top
+
+
+def _exits(top, tracks):
+    """A TopVia1 on each port's track, or on a Metal5 stretch of it, and a TopMetal1 strap up to the top edge."""
+    rules = kit.RULES
+    edge = top.bbox.top
+    metal5 = db.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, "Metal5"))).merged()
+    half_pad = rules["topvia1_size"] // 2 + rules["topvia1_metal5_enclosure"]
+    half_strap = rules["topmetal1_width"] // 2
+    placed = []
+    for port, wanted in EXITS.items():
+        track = tracks[port]
+        own = metal5.interacting(db.Region(track))
+        foreign = metal5 - own
+        centre = track.center().y
+        found = None
+        for step in range(0, 40000, 50):
+            for x in sorted({wanted - step, wanted + step}):
+                if any(abs(x - other) < 2 * half_strap + rules["topmetal1_space"] for other in placed):
+                    continue
+                for y in (centre, centre - 100, centre + 100, centre - 200, centre + 200):
+                    pad = db.Region(db.Box(x - half_pad, y - half_pad, x + half_pad, y + half_pad))
+                    pad += db.Region(db.Box(min(x, track.left), track.bottom, max(x, track.right), track.top))
+                    if foreign.interacting(pad.sized(rules["metal_wide_space"])).is_empty():
+                        found = (x, y, pad)
+                        break
+                if found:
+                    break
+            if found:
+                break
+        if not found:
+            raise route.RouteError(f"no place on the track of {port} for its TopVia1 pad")
+        x, y, pad = found
+        placed.append(x)
+        for polygon in pad.merged().each():
+            top.shapes("Metal5").insert(polygon)
+        cut = rules["topvia1_size"] // 2
+        top.box("TopVia1", db.Box(x - cut, y - cut, x + cut, y + cut))
+        top.box("TopMetal1", db.Box(x - half_strap, y - half_strap, x + half_strap, edge))
+        top.add_pin(port, "TopMetal1", db.Box(x - half_strap, edge - 2 * half_strap, x + half_strap, edge))
 
 
 def _diffusion(tile):

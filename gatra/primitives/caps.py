@@ -27,7 +27,7 @@ LANE = 1000  # least Metal5 gap between units
 STUB = R["topmetal1_width"]  # TopMetal1 stubs and links, TM1.a
 BRIDGE = 1000  # Metal5 bridge between neighbouring dummies
 TRACK = R["metal_width"]  # Metal4 track of a bottom plate, M4.a
-TRACK_PITCH = TRACK + R["metal_wide_space"]
+TRACK_PITCH = TRACK + R["metal_space"]  # Via3 and Via4 on neighbouring tracks keep V3.b and V4.b
 TRACK_EDGE = 200  # plate edge to the outermost track centre
 CENTRE_ZONE = STUB // 2 + R["metal_wide_space"] + TRACK // 2  # tracks keep out from under the vertical stubs
 BUS = 380  # Metal3 bus of a capacitor
@@ -86,7 +86,8 @@ def mim(width, length, down=None, layout=None):
     return cached(layout, name, build)
 
 
-def mim_array(unit, columns, rows, placement=None, names=None, pairs=(), centred=None, dummies=1, layout=None):
+def mim_array(unit, columns, rows, placement=None, names=None, pairs=(), centred=None, dummies=1, shielded=(),
+              layout=None):
     """Identical square cap_cmim units of side unit on a regular pitch, with a ring of dummies dummies deep.
 
     placement lists the rows top first, one letter a slot, and names maps each letter to the capacitor
@@ -121,10 +122,15 @@ def mim_array(unit, columns, rows, placement=None, names=None, pairs=(), centred
     if clash:
         raise kit.KitError(f"pair group {clash[0]} has the name of a capacitor")
 
-    digest = zlib.crc32(repr((list(placement), sorted(names.items()), pairs, centred)).encode())
+    shielded = list(shielded)
+    unknown = [capacitor for capacitor in shielded if capacitor not in names.values()]
+    if unknown or (shielded and not dummies):
+        raise kit.KitError(f"shielded={shielded!r} must name capacitors of the array, and needs dummies for its DUM lines")
+    digest = zlib.crc32(repr((list(placement), sorted(names.items()), pairs, centred)
+                             + ((tuple(shielded),) if shielded else ())).encode())
     name = f"mimarray_u{length_name(unit)}_c{columns}_r{rows}_d{dummies}_{digest:08x}"
     return cached(layout, name, lambda layout, name: _array(layout, name, unit, size, columns, rows, slots,
-                                                            dict(names), groups, dummies))
+                                                            dict(names), groups, dummies, shielded))
 
 
 def _slots(placement, names, columns, rows):
@@ -200,7 +206,7 @@ def _grid(value):
     return value // R["grid"] * R["grid"]
 
 
-def _array(layout, name, unit, size, columns, rows, slots, names, groups, dummies):
+def _array(layout, name, unit, size, columns, rows, slots, names, groups, dummies, shielded=()):
     cell = mim(unit, unit, layout=layout)
     device = db.Region(cell.cell.begin_shapes_rec(kit.layer(layout, "MIM"))).bbox()
     inset = db.Region(cell.cell.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox().left - device.left
@@ -311,20 +317,41 @@ def _array(layout, name, unit, size, columns, rows, slots, names, groups, dummie
     # BOTTOM PLATES
     # Each unit drops to its own Metal4 track under its column, down to its capacitor's Metal3 bus
     # below the array. Every track spans the whole column, so that every bottom plate crosses the
-    # same lanes. Tracks keep clear of the vertical TOP stubs while there is room, because a track
-    # under a stub couples its bottom plate to TOP in the lane.
+    # same lanes. Tracks keep clear of the vertical TOP stubs, because a track under a stub couples
+    # its bottom plate to TOP in the lane. A DUM track lies on each side of every bottom-plate track
+    # and is tied to the dummy plate of the bottom row, so that no two bottom plates run side by side:
+    # a floating bottom plate (a waiting capacitor) would take up the steps of its neighbour.
+    # The buses of shielded capacitors come first, each with a DUM line below it, so that each lies
+    # between DUM metal (the bottom row of dummies above the first).
     first = plate(0, 0).bottom - BUS_GAP - BUS // 2
-    bus_y = {capacitor: first - index * BUS_PITCH for index, capacitor in enumerate(names.values())}
+    order = []
+    for capacitor in shielded:
+        order += [capacitor, None]
+    order += [capacitor for capacitor in names.values() if capacitor not in shielded]
+    bus_y = {capacitor: first - index * BUS_PITCH for index, capacitor in enumerate(order) if capacitor}
+    dum_y = [first - index * BUS_PITCH for index, capacitor in enumerate(order) if capacitor is None]
     reach = {}
     for column in range(columns):
         i = column + dummies
         edge, centre = plate(i, 0), middle(i, 0).x
         offsets = range(edge.left + TRACK_EDGE, edge.right - TRACK_EDGE + 1, TRACK_PITCH)
-        spots = sorted(offsets, key=lambda x: (abs(x - centre) < CENTRE_ZONE, -abs(x - centre)))
-        if rows > len(spots):
-            raise kit.KitError(f"a column of {rows} units of {unit} needs {rows} bottom-plate tracks, "
-                               f"and only {len(spots)} fit under it")
+        # Small units leave no room beside the stub, and their tracks then use the whole column.
+        halves = [[x for x in offsets if x <= centre - CENTRE_ZONE],
+                  [x for x in offsets if x >= centre + CENTRE_ZONE][::-1]]  # each from its plate edge inward
+        if sum((len(half) - 1) // 2 for half in halves) < rows:
+            halves = [list(offsets)]
+        room = [max(0, (len(half) - 1) // 2) for half in halves]
+        if rows > sum(room):
+            raise kit.KitError(f"a column of {rows} units of {unit} needs {rows} bottom-plate tracks with a DUM "
+                               f"track beside each, and only {sum(room)} fit under it")
+        spots, used = [], [0] * len(halves)
+        while len(spots) < rows:
+            side = min((side for side in range(len(halves)) if used[side] < room[side]), key=lambda side: used[side])
+            spots.append(halves[side][2 * used[side] + 1])
+            used[side] += 1
+        shields = [half[2 * index] for half, count in zip(halves, used) for index in range(count + 1 if count else 0)]
         ceiling = middle(i, rows + dummies - 1).y + END
+        lowest = min(bus_y[owner[i, row + dummies]] for row in range(rows))
         for row, x in zip(range(rows), spots):
             j = row + dummies
             capacitor = owner[i, j]
@@ -335,6 +362,18 @@ def _array(layout, name, unit, size, columns, rows, slots, names, groups, dummie
             tile.box("Via3", db.Box(x - 95, low - 95, x + 95, low + 95))
             span = reach.setdefault(capacitor, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
+        if dummies:
+            y = middle(i, 0).y
+            for x in shields:
+                tile.box("Metal4", db.Box(x - TRACK // 2, min([lowest] + dum_y) - END, x + TRACK // 2, ceiling))
+                tile.box("Via4", db.Box(x - 95, y - 95, x + 95, y + 95))
+                for line in dum_y:
+                    tile.box("Via3", db.Box(x - 95, line - 95, x + 95, line + 95))
+    if dum_y:
+        left = min(plate(i, 0).left for i in range(dummies, dummies + columns)) + TRACK_EDGE
+        right = max(plate(i, 0).right for i in range(dummies, dummies + columns)) - TRACK_EDGE
+        for line in dum_y:
+            tile.box("Metal3", db.Box(left - 300, line - BUS // 2, right + 300, line + BUS // 2))
     for capacitor, (left, right) in reach.items():
         y = bus_y[capacitor]
         box = db.Box(left - 300, y - BUS // 2, right + 300, y + BUS // 2)

@@ -49,7 +49,7 @@ ring around a bare box and cannot see what lies inside, so its caller keeps thes
 | `pairs.common_centroid(kind, width, length, fingers, rows, dummies, tap)` | two matched devices in an even number of rows alternating ABBA and BAAB | DA DB GA GB S B |
 | `pairs.mirror(kind, ratio, width, length, fingers, dummies, tap)` | a 1:ratio current mirror of identical units about one centroid | IN OUT S B |
 | `caps.mim(width, length, down)` | one cap_cmim, with both plates brought down to Metal2, Metal3 or Metal4 if asked | PLUS MINUS |
-| `caps.mim_array(unit, columns, rows, placement, names, pairs, centred, dummies)` | cap_cmim unit array with a dummy ring and a placement map | TOP, one port a capacitor, DUM |
+| `caps.mim_array(unit, columns, rows, placement, names, pairs, centred, dummies, shielded)` | cap_cmim unit array with a dummy ring and a placement map, each unit's bottom plate on its own Metal4 track between two DUM tracks, down to its capacitor's Metal3 bus; the buses of shielded capacitors come first, each with a DUM line below it | TOP, one port a capacitor, DUM |
 | `resistors.resistor(kind, width, length, segments, gap)` | rhigh or rppd in series segments with a substrate tap | PLUS MINUS B |
 | `resistors.resistor_string(kind, width, unit_length, ratios, dummies, gap)` | two or three resistors of equal units, interdigitated about one centroid, in a substrate ring | PLUS1 MINUS1 PLUS2 MINUS2 [PLUS3 MINUS3] B |
 | `rings.guard(tile, instances, kind, net)` | a ptap or ntap ring around placed instances of a tile, recorded | (the tile's) |
@@ -58,6 +58,22 @@ ring around a bare box and cannot see what lies inside, so its caller keeps thes
 | `detour.detour(kind, width, length, fingers, reach, shield)` | two devices joined around a wall by the grid router, the joining net shielded | IN OUT, and VSS or VDD |
 | `switches.transmission_gate(nwidth, pwidth, length, fingers)` | an sg13_lv_nmos beside an sg13_lv_pmos of twice its fingers, drains joined (A) and sources joined (B) on Metal2, each device with its own tap under a Metal2 rail | A B ON OFF VDD VSS |
 | `switches.inverter(nwidth, pwidth, length, fingers)` | an sg13_lv_nmos beside an sg13_lv_pmos of equal fingers, gates and drains joined on Metal2, each source taken round its drain strap to the Metal2 rail over its own tap | IN OUT VDD VSS |
+| `switches.line_driver(first, second, length)` | two inverters in series, each stage given as (nwidth, pwidth, fingers), the first mirrored under the second so that their taps share one VDD and one VSS rail, with B taken from the first stage's drains to the second stage's gates on Metal3 between the device columns | IN B K VDD VSS |
+| `switches.dac_switch(nwidth, pwidth, low_width, length, fingers)` | a transmission gate from PLATE to REFP (HIGH on its nmos, LOW on its pmos) with an sg13_lv_nmos of low_width from PLATE to REFN to its left, whose gate is LOW too and is joined to the pmos gate by a Metal2 band over the HIGH strap | PLATE REFP REFN HIGH LOW VDD VSS |
+
+The switch cells keep their wiring on Metal1 to Metal3 and leave Metal4 and Metal5 free. No metal of
+another net lies over any of their Metal2 pins, so a router on Metal2 to Metal5 can land on every pin
+from above. The K pin of a line driver is therefore its two drain straps, without the bridge under the B
+column. Cells placed side by side in one orientation need 0.24 um between their boxes for line drivers
+(M2.e between the VDD jog of one and the VSS jog of the next) and 0.21 um for DAC switches (NW.f between
+the pmos n-well of one and the REFN tap of the next).
+
+In an array no two bottom-plate tracks run side by side. A capacitor whose bottom plate floats while it
+holds a sample (the MDAC's waiting CB) would otherwise take up the steps of its neighbours through the
+coupling of tracks that span a whole column: before the DUM tracks, the extracted MDAC showed 107 fF
+from CA's bottom plates to CB2's. The DUM tracks join the bottom row of dummies, and a unit too small
+for tracks beside the TOP stub puts them anywhere under its column. An array whose column cannot hold
+a DUM track beside every bottom-plate track fails with the count that fits.
 
 The blocks (gatra/blocks) are built from a netlist description: each block writes its schematic from
 the same table of instances and nets that it places and routes, so LVS holds the drawing to it. The
@@ -84,5 +100,5 @@ GDS without the library's help.
 
 Both fail, and never pass, on a missing or garbled record, an unreadable GDS or a layer that the kit
 does not know. The primitive grid of signoff/tiles.toml (gatra/tiles.py) holds the generators to
-signoff's DRC, LVS and extraction at 76 sizes, with the three characterisation benches of
+signoff's DRC, LVS and extraction at 80 sizes, with the three characterisation benches of
 benches/tiles/README.md.

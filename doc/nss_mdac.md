@@ -2,9 +2,8 @@
 
 The MDAC is the first-order noise-shaped stage of the reference paper (Highly Linear Noise-Shaped
 Pipelined ADC Utilizing a Relaxed Accuracy Front-End, Section IV.A), fully differential, at 2 MS/s with
-G = 4. `gatra.blocks.nss_mdac` describes it as a netlist of library tiles, and `make` writes its
-schematic to build/spice/nss_mdac.spice. Its layout is not drawn yet, so every figure below is from
-the schematic.
+G = 4. `gatra.blocks.nss_mdac` describes it as a netlist of library tiles, and `make` draws its layout
+from that description into build/gds/nss_mdac.gds, with the schematic in build/spice/nss_mdac.spice.
 
 ## Ports
 
@@ -115,6 +114,47 @@ build/benches/stage.inc, which `make` writes, and the sizing report and the MDAC
 In the amplify phase CS is CA with the waiting CB, 1.2 pF, so G = CS/CF = 4 and the capacitors alone
 give a feedback factor of 300/2100 = 0.143.
 
+## Layout
+
+The cell is 168.56 um wide and 287.99 um tall, 48543 um2 against the specification's 50000 um2 (the
+area figure of `signoff run signoff/nss_mdac.toml`). The p half is on the left and the n half is its
+mirror image about the cell's axis.
+
+| rows, from the bottom | contents |
+|---|---|
+| line drivers | the fifteen two-inverter drivers (gatra.primitives.switches.line_driver) in one row under both halves, 3.66 um wide each, in a ptap ring |
+| switch rows | per half, the eight DAC switches (switches.dac_switch) and the three bottom-plate return gates in the order of the array's buses, upside down so that their gates face the drivers, in a ptap ring |
+| arrays | one 8 x 8 mim_array a half (6 x 6 units and a ring of dummies), the bottom-plate buses at the bottom and the top-plate pad at the top |
+| band | per half, the summing node's reset gate and CF's reset gate in a ptap ring, and the output short in the middle in its own ring |
+| OTA | turned by 180 degrees so that its channel and port exits face the arrays, with the middle of its INP and INN exits on the cell's axis |
+| beside the OTA | the three bootstrapped switches of each half, stacked (gatra/blocks/bootstrap.py, 24.93 x 20.65 um, five device blocks in their rings) |
+
+Each of the OTA's ports leaves its channel on a TopMetal1 strap from a TopVia1 on its Metal5 track to the
+OTA's top edge (gatra/blocks/ota.py, EXITS). OUTP and OUTN are stretched along their tracks so that
+each leaves on the side of the half it feeds back to, and the two halves never cross. Every net of the
+description is then routed by the grid router on Metal2 to Metal5, and the summing nodes (XP, XN) and
+the inputs (INP, INN) run between VSS rails with caps at their ends. Ports are Metal3 pads on the cell's
+edge: the lines and references at the bottom, the inputs at the top corners.
+
+Wiring capacitance from the extracted netlist of the run under Figures (build/signoff/nss_mdac/netlists,
+every coupling capacitor of the net summed, the MIM units themselves left out):
+
+| net | total (fF) | to VSS (fF) | largest other couplings (fF) |
+|---|---|---|---|
+| XP (p summing node) | 100.8 | 44.6 | CB1_P 8.0, CA_P 7.7, CB2_P 7.7, OUTP 6.1, XN 5.0, VCMI 4.0 |
+| XN (n summing node) | 98.8 | 46.1 | CA_N 7.9, CB1_N 7.8, CB2_N 7.7, OUTN 5.8, XP 5.0, VCMI 4.0 |
+| OUTP | 285.9 | 183.7 | OUTN 29.6, VDD 12.0, the OTA's O1N 8.7, CA_P 8.3, P1_K 6.2, XP 6.1 |
+| OUTN | 277.7 | 175.7 | OUTP 29.6, VDD 9.5, the OTA's O1P 9.1 and CMS1 8.9, CA_N 7.4, CB1_N 6.9 |
+
+The couplings of XP and XN to the bottom plates are the arrays' own fringes beside the units, and they
+scale with the capacitors. The 6.1 fF from XP to OUTP adds 2 % to CF (300 fF), and 5.8 fF from XN to
+OUTN does the same on the n side. We have not split each output's 180 fF to VSS by where it lies.
+
+A CB that waits holds its sample on a floating bottom plate for a whole period. Its largest coupling to
+a net that steps meanwhile is 9.2 fF (CB1_P to CA_P), against 600 fF of CB. Before the arrays had DUM
+tracks between their bottom-plate tracks and before the CB routes were shielded, that coupling was
+107 fF (CA_P to CB2_P), and the extracted stage read a gain of 4.31 (design review, L8).
+
 ## Sub-ADC model and clock lines
 
 gatra/model holds the first-order delta-sigma sub-ADC (9 levels, thresholds at (k − 3.5)·FS/8 for
@@ -208,14 +248,16 @@ window starts in period 2), and we have not split that difference further.
 
 ## Faults
 
-Two planted faults of the specification exist as patches (tests/faults); their [[fault]] entries come
-with the layout. Applied to a copy of the working tree that became commit 5ed8aed and run on the schematic at tt
-(`signoff sim signoff/nss_mdac.toml settling` or `gain --schematic --corner tt --samples 0`):
+Each planted fault of the specification is a patch under tests/faults and a [[fault]] entry of
+signoff/nss_mdac.toml, whose build remakes the views that the patch touches.
 
-| fault | patch | figure | limit |
-|---|---|---|---|
-| tail_quarter | nine of the twelve output units of the OTA's tail mirror become dummies | settling error_pct_fs 7.80 %FS (mdac_cm_error 362 mV) | 0.25 %FS |
-| cf_doubled | a second 300 fF cap_cmim across each CF | gain error_pct 50.1 % | 2 % |
+| fault | patch | build | must fail | FAULT_HEAD
+|---|---|---|---|---|
+| tail_quarter | nine of the twelve output units of the OTA's tail mirror become dummies | make ota nss_mdac | spec:settling_error | FAULT_TAIL |
+| cf_doubled | CF takes the four CB2 units of the top and bottom rows of each array, 8 units | make nss_mdac | spec:gain_error | FAULT_CF |
+| dac_unit_moved | D1 trades places with the dummy on its left in the MDAC's arrays | make nss_mdac | make check-centroid | FAULT_MOVED |
+| dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid | FAULT_SWAPPED |
+| m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs | FAULT_SHORT |
 
 ## Weaknesses
 

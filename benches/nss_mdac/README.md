@@ -64,6 +64,23 @@ Each path's gain is the difference of its two residues over the model's differen
 
 After the 4 us transient at 1.7 uA the deck sets IBIAS to 2.3 uA with `alterparam`, resets and runs the same sources for 1.5 us. Period 1 of that run starts from the operating point, so the supply current is averaged over periods 2 and 3, one period of each CB. The second run costs 1.5 us of simulation in every run, the mismatch samples included, but the row names gain.idd_ua, so the figure must come from this bench.
 
+## Solver and time step
+
+Both decks set `.option klu`, the sparse KLU solver of ngspice. On the extracted MDAC (the deck that `signoff run signoff/nss_mdac.toml` wrote for gain at tt on the first routed layout, which is not kept, cut to its first microsecond and run with ngspice alone) it took 57 s against 106 s for the default solver on a shared machine, and OUTP − OUTN at 0.499 us and 0.999 us differed by 25 nV and 21 nV. The kit's .spiceinit notes that KLU does not work for every simulation, so a run that fails to converge with it would show in the run's log as an ngspice error.
+
+Both decks keep `tran 0.1n $tran_stop 0 0.5n`. Longer steps were compared on the schematic of commit 5f26b83 (`taskset -c 2,3 signoff sim signoff/nss_mdac.toml settling --schematic --samples 0 --corner CORNER`, and the same for gain, CPU seconds of the whole command):
+
+| setting | gain at tt | settling at tt | result |
+|---|---|---|---|
+| 0.5 ns, kit's defaults | 0.506 %, 223 s | 0.02228 %FS, 1.448 V, 468 s | kept |
+| 1 ns, kit's defaults | 0.428 %, 140 s | time step too small at 2.006 us | rejected |
+| 1 ns with `option trtol=1` | 0.500 %, 189 s | 0.02235 %FS, 1.468 V, 290 s; at ff_cold time step too small at 0.505 us | rejected for settling |
+| 5 ns with trtol=1 | 0.501 %, 93 s | 0.02246 %FS, 1.468 V, 124 s | fewer points than the post scripts ask for (one a nanosecond) |
+
+The figures move through the clock edges, not through the static phases. After each PWL corner ngspice starts at a tenth of the smaller of the last step and the gap to the next corner, so the 1 ns edges are crossed in coarser steps under a longer limit, and the charge that the P1 switches inject follows the step. With the default tolerances and any limit from 1 ns to 5 ns the input-path gain at tt read 4.0072, against 4.0159 at 0.5 ns and 4.0144 with trtol=1 or reltol=1e-4. The 0.5 ns figures are therefore within about 0.04 % of gain of the tighter settings, not exact.
+
+device_vmax_v is the least stable figure. The check in gatra/checks/waveforms.py leaves gate to bulk out point by point while the channel is inverted, so the figure is the gate-to-bulk voltage at the first time point after inversion ends on the P1 fall (a sense device at 23.495 us at tt), while the gate falls by 2 V to 3 V a nanosecond. It read 1.448 V at 0.5 ns, 1.391 V at 5 ns with the kit's defaults and 1.467 V with trtol=1 on the same device, and with trtol=1 the gate stood at 1.54 V when the channel stopped being inverted. The figure can thus read up to about 0.09 V low.
+
 ## Running
 
-`signoff sim signoff/nss_mdac.toml settling --schematic --corner tt --samples 0`, and the same for gain. A post script can also run alone on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
+`signoff sim signoff/nss_mdac.toml settling --corner tt --samples 0` runs the bench on the extracted MDAC, and `--schematic` runs it on the schematic; the same holds for gain. On the extracted MDAC a settling run takes about half an hour and a gain run about five minutes. A post script can also run alone on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
