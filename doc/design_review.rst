@@ -46,12 +46,12 @@ The review of the plan found ten faults before any design work, and one more (11
      - A patch to a generator leaves the built views as they were, so signoff would not see the fault.
      - moderate
      - Each [[fault]] has a build command that remakes what its patch touches. The Metal2 short is drawn in the layout generator, not in the netlist description.
-     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml whose build (``make ota nss_mdac``) remakes the OTA and the MDAC, which the faults check shows failing lvs. The guard-ring fault of the specification is built as ring_opened, a command entry in signoff/nss_mdac.toml and signoff/tiles.toml whose build remakes the OTA or the tiles. tail_quarter (``make ota nss_mdac``, must fail spec:settling_error), cf_doubled (``make nss_mdac``, must fail spec:gain_error) and the two MDAC centroid patches (``make nss_mdac``, must fail ``make check-centroid``) are [[fault]] entries of signoff/nss_mdac.toml, each patching the generator or the description and remaking the views from it. FAULT_RUN
+     - The Metal2 short between BP and CASN, a [[fault]] in signoff/nss_mdac.toml whose build (``make ota nss_mdac``) remakes the OTA and the MDAC, which the faults check shows failing lvs. The guard-ring fault of the specification is built as ring_opened, a command entry in signoff/nss_mdac.toml and signoff/tiles.toml whose build remakes the OTA or the tiles. tail_quarter (``make ota nss_mdac``, must fail spec:settling_error), cf_doubled (``make nss_mdac``, must fail spec:gain_error) and the two MDAC centroid patches (``make nss_mdac``, must fail ``make check-centroid``) are [[fault]] entries of signoff/nss_mdac.toml, each patching the generator or the description and remaking the views from it. The faults check of ``signoff run signoff/nss_mdac.toml`` judges each.
    * - 8
      - Swapping DAC units 3 and 4 leaves the group's centroid in place.
      - moderate
      - Each pair of units that is selected together, (i, 9 − i), is a matched group of its own.
-     - gatra/checks/centroid.py (``make check-centroid``, in ``make test``, over build/gds/nss_mdac.gds among others) with its tests in tests/test_centroid.py. The capacitor array generator records every selection pair as a group. Two [[fault]] entries in signoff/tiles.toml plant a moved unit and a swap of units 3 and 4 in the grid's DAC array, and two in signoff/nss_mdac.toml (dac_unit_moved, which moves D1 into the dummy ring, and dac_units_swapped) do the same in the MDAC's arrays. FAULT_RUN_8
+     - gatra/checks/centroid.py (``make check-centroid``, in ``make test``, over build/gds/nss_mdac.gds among others) with its tests in tests/test_centroid.py. The capacitor array generator records every selection pair as a group. Two [[fault]] entries in signoff/tiles.toml plant a moved unit and a swap of units 3 and 4 in the grid's DAC array, and two in signoff/nss_mdac.toml (dac_unit_moved, which moves D1 into the dummy ring, and dac_units_swapped) do the same in the MDAC's arrays. The faults check of ``signoff run signoff/nss_mdac.toml`` judges both.
    * - 9
      - A load error of 0.05 % of VREF is a code-dependent DAC error near −65 dBc.
      - moderate

@@ -7,6 +7,7 @@ import pytest
 from gatra import kit
 from gatra.blocks import nss_mdac
 from gatra.tile import NAME_ATTRIBUTE, SHIELD_ATTRIBUTE
+from test_ota_layout import top_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "nss_mdac.gds"
@@ -36,18 +37,7 @@ def _placed(layout):
 def test_ports_in_subcircuit_and_labels(built):
     layout, spice = built
     assert re.search(r"^\.subckt nss_mdac (.*)$", spice, re.M).group(1).split() == list(nss_mdac.PORTS)
-    top = layout.top_cell()
-    labels = []
-    for metal in kit.METALS:
-        text_layer = layout.find_layer(*kit.LAYERS[kit.label_layer(metal)])
-        if text_layer is None:
-            continue
-        shapes = db.Region(top.shapes(layout.find_layer(*kit.LAYERS[metal])))
-        for shape in top.shapes(text_layer).each():
-            point = shape.text.trans.disp
-            labels.append(shape.text.string)
-            assert shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-    assert sorted(labels) == sorted(nss_mdac.PORTS)
+    assert sorted(top_labels(layout)) == sorted(nss_mdac.PORTS)
 
 
 def test_every_device_placed_once_and_in_the_schematic(built):

@@ -39,10 +39,9 @@ def test_ports_are_the_netlists(built):
     assert all(tile.pins[port] for port in ota.PORTS)
 
 
-def test_one_label_per_port_in_top_cell(built):
-    _, _, layout, _ = built
+def top_labels(layout):
+    """The label texts of the top cell, each of which must sit on metal of its own layer in the top cell."""
     top = layout.top_cell()
-    assert top.name == "ota"
     labels = []
     for metal in kit.METALS:
         text_layer = layout.find_layer(*kit.LAYERS[kit.label_layer(metal)])
@@ -54,7 +53,13 @@ def test_one_label_per_port_in_top_cell(built):
             labels.append(shape.text.string)
             assert shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))), \
                 f"label {shape.text.string} on {metal} sits on no {metal} of the top cell"
-    assert sorted(labels) == sorted(ota.PORTS)
+    return labels
+
+
+def test_one_label_per_port_in_top_cell(built):
+    _, _, layout, _ = built
+    assert layout.top_cell().name == "ota"
+    assert sorted(top_labels(layout)) == sorted(ota.PORTS)
 
 
 def test_every_device_placed_once(built):

@@ -21,6 +21,7 @@ The library is proved by two blocks built from it and signed off:
 | `make` | creates .venv on first use and builds every layout, netlist and view into build/ |
 | `make test` | runs pytest, the centroid test and the ring check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ota` | rebuilds the OTA's views only |
+| `make nss_mdac` | rebuilds the MDAC's layout and schematic and the benches' PWL files (the routing takes about 6.5 minutes) |
 | `make tiles` | rebuilds the primitive grid of signoff/tiles.toml only |
 | `make check-centroid` | holds every matched group in the built GDS to its declared axis, within 5 nm |
 | `make check-rings` | holds every recorded guard ring, shield and bulk tie in the built GDS to the drawing |

@@ -45,6 +45,36 @@ The spec check of tiles took 26.5 s in report.json, and DRC, LVS and PEX of the 
 
 Inside make test, pytest took 23 s (403 tests), the centroid test and the ring check a few seconds, the nss_mdac run 414 s of spec check (the 45 ota_loop runs, whose times in that run were tt 23 s, ss_cold 36 s, ss_hot 27 s, ff_cold 32 s, ff_hot 15 s, and a median of 15 s over the 40 samples, 814 s in all), 36 s of DRC and 7 s for its five faults, and the tiles run about a minute. The clone had no locked limits beside it, so signoff marked its lock check not applicable there; the runs in the working copy compared the lock and passed.
 
-## Still to time
+## MDAC benches
 
-The MDAC's settling, gain, sndr and transitions benches and the bandgap's benches do not exist yet. The plan sets aside about 28 minutes on 2 cores for the whole nss_mdac configuration, and the OTA bench already takes 7 of them.
+The MDAC's settling and gain benches run on the extracted MDAC (about 2900 coupling capacitors), with
+ngspice's KLU solver (benches/nss_mdac/README.md). Times are taken from the run folders as above, in
+`signoff run signoff/nss_mdac.toml` on the working tree that became commit 007df1e, on all eight cores,
+which that run shared with nothing else. It was stopped after the settling runs, the five gain corners
+and 23 of the 40 gain samples, so the gain row at 1.2 V and the faults are not in it.
+
+| bench | runs | seconds a run | core-minutes |
+|---|---|---|---|
+| settling | 5 corners | 760 (ss_hot) to 799 (tt) | 64 |
+| gain | 5 corners | 145 (ss_hot) to 162 (ff_cold) | 13 |
+| gain, at 1.2 V for the supply row | 5 corners | about 150 | about 13 |
+| gain, mismatch | 40 samples at tt | median 168 of 23 runs | about 112 |
+| ota_loop | 45 | tt 24, median 16 over the samples | 17 |
+
+The nss_mdac spec check thus needs about 220 core-minutes, against about 145 on the schematic and 17
+for the OTA alone. On eight cores the five settling runs set its length, about 13 minutes, with the
+gain runs beside them, so the spec check takes about half an hour. On two cores it would take about two
+hours, and building the MDAC takes 6.5 minutes (the router, single-threaded), once in `make` and once
+more in each of the five faults whose build remakes it.
+
+A settling run on the schematic took 468 s and a gain run 223 s of CPU time at tt (benches/nss_mdac/README.md),
+so extraction makes a settling run about 1.7 times longer even with the KLU solver, which halved a gain run on the
+extracted netlist.
+
+CI does not end within 60 minutes on two cores. No 2-core run of this commit was made: the estimate
+above is the sum of the measured run times. The short forms that would bring it near the budget were
+tried (benches/nss_mdac/README.md, "Solver and time step"): a 5 ns step with trtol=1 cut the schematic
+runs to 93 s (gain) and 124 s (settling) at tt with figures within a tenth of their margins there, but
+writes fewer points than the post scripts ask for, and a 1 ns step stopped on a time step too small at
+tt or ff_cold. Neither was taken. The 40-sample gain row alone is about 112 core-minutes, and the
+specification asks for 40 samples.

@@ -116,7 +116,7 @@ give a feedback factor of 300/2100 = 0.143.
 
 ## Layout
 
-The cell is 168.56 um wide and 287.99 um tall, 48543 um2 against the specification's 50000 um2 (the
+The cell is 168.56 um wide and 289.49 um tall, 48796 um2 against the specification's 50000 um2 (the
 area figure of `signoff run signoff/nss_mdac.toml`). The p half is on the left and the n half is its
 mirror image about the cell's axis.
 
@@ -125,15 +125,15 @@ mirror image about the cell's axis.
 | line drivers | the fifteen two-inverter drivers (gatra.primitives.switches.line_driver) in one row under both halves, 3.66 um wide each, in a ptap ring |
 | switch rows | per half, the eight DAC switches (switches.dac_switch) and the three bottom-plate return gates in the order of the array's buses, upside down so that their gates face the drivers, in a ptap ring |
 | arrays | one 8 x 8 mim_array a half (6 x 6 units and a ring of dummies), the bottom-plate buses at the bottom and the top-plate pad at the top |
-| band | per half, the summing node's reset gate and CF's reset gate in a ptap ring, and the output short in the middle in its own ring |
+| band | per half, the summing node's reset gate and CF's reset gate, upside down beside the top-plate pad on the axis side, in a ptap ring, and the output short in the middle in its own ring |
 | OTA | turned by 180 degrees so that its channel and port exits face the arrays, with the middle of its INP and INN exits on the cell's axis |
 | beside the OTA | the three bootstrapped switches of each half, stacked (gatra/blocks/bootstrap.py, 24.93 x 20.65 um, five device blocks in their rings) |
 
 Each of the OTA's ports leaves its channel on a TopMetal1 strap from a TopVia1 on its Metal5 track to the
 OTA's top edge (gatra/blocks/ota.py, EXITS). OUTP and OUTN are stretched along their tracks so that
-each leaves on the side of the half it feeds back to, and the two halves never cross. Every net of the
+each leaves on the side of the half it feeds back to, and no feedback path crosses the other half. Every net of the
 description is then routed by the grid router on Metal2 to Metal5, and the summing nodes (XP, XN) and
-the inputs (INP, INN) run between VSS rails with caps at their ends. Ports are Metal3 pads on the cell's
+the inputs (INP, INN) and the bottom plates of CB1 and CB2 run between VSS rails with caps at their ends. Ports are Metal3 pads on the cell's
 edge: the lines and references at the bottom, the inputs at the top corners.
 
 Wiring capacitance from the extracted netlist of the run under Figures (build/signoff/nss_mdac/netlists,
@@ -205,28 +205,34 @@ the waveforms through gatra/checks/waveforms.py.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` in the CI run of commit 66f6888, on the schematic (the row
-items ROW/schematic; build/signoff/nss_mdac/spec/values.csv). The speed and accuracy rows run at IBIAS
-1.7 uA, the supply row at 2.3 uA and 1.2 V.
+After extraction, from `signoff run signoff/nss_mdac.toml` on the working tree that became commit
+007df1e (build/signoff/nss_mdac/spec; that run was stopped once the settling runs, the five gain
+corners and the first 14 mismatch samples were in). The supply row's figures at 1.2 V are from
+`signoff sim signoff/nss_mdac.toml gain --samples 0 --at vdd=1.2` on the same tree. The speed and
+accuracy rows run at IBIAS 1.7 uA, the supply row at 2.3 uA and 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|---|
-| settling_error (%FS) | 0.0223 | 0.0141 | 0.0687 | 0.0121 | 0.0234 | at most 0.25 | 0.181 at ss_hot |
-| gain_error (%) | 0.506 | 0.366 | 0.856 | 0.356 | 0.593 | at most 2 | 1.14 at ss_hot |
-| supply_current (uA) | 48.8 | 43.2 | 49.0 | 49.3 | 53.5 | at most 60 | 6.5 at ff_hot |
-| mdac_cm_error (mV), ours | 6.0 | 3.9 | 6.1 | 14.7 | 14.8 | at most 30 | 15.2 at ff_hot |
-| bootstrap_device_voltage (V), ours | 1.448 | 1.404 | 1.478 | 1.395 | 1.388 | at most 1.65 | 0.172 at ss_hot |
+| settling_error (%FS) | 0.0349 | 0.0252 | 0.1075 | 0.0220 | 0.0256 | at most 0.25 | 0.143 at ss_hot |
+| gain_error (%) | 0.595 | 0.269 | 0.968 | 0.404 | 0.719 | at most 2 | 1.03 at ss_hot |
+| supply_current (uA) | 49.4 | 43.7 | 49.6 | 50.5 | 54.4 | at most 60 | 5.6 at ff_hot |
+| mdac_cm_error (mV), ours | 54.3 | 45.9 | 37.9 | 49.9 | 46.3 | at most 30 | missed at every corner |
+| bootstrap_device_voltage (V), ours | 1.395 | 1.414 | 1.330 | 1.365 | 1.386 | at most 1.65 | 0.236 at ss_cold |
 
-gain_error_mc reads 0.409 % to 0.735 % over the 40 mismatch samples at tt (the same run). The gain
-paths differ: the input path reads 4.016 at tt (+0.40 %) and the DAC path 3.980 (−0.51 %), and over the
-corners the input path lies between 3.997 and 4.016 and the DAC path between 3.966 and 3.986.
+gain_error_mc read 0.490 % to 0.710 % over the first 14 of the 40 mismatch samples at tt in that run.
+The area is 48796 um2 (`signoff run`'s area figure), against 50000 um2. DRC, LVS and extraction of the
+MDAC and the OTA passed in the same run.
 
-The CI run of commit 36a396e started each bench with CB2 open at the operating point, and
-mdac_cm_error then missed its row at ff_hot at the first amplify end only (−39.3 mV at 0.5 us; tt 9.4,
-ss_cold 4.3, ss_hot 18.2, ff_cold 21.5 mV). CB2 delivers in period 1, and its floating bottom plates
-made a common-mode step at P2B. The PWL writer now holds P1B high with P1 from time 0 as well, which
-gives the figures above. The same change raised the supply figure at tt from 47.60 uA to 48.77 uA (its
-window starts in period 2), and we have not split that difference further.
+Against the schematic (the CI run of commit 66f6888), the settling error at ss_hot grew from 0.069 %FS
+to 0.108 %FS and the gain error from 0.856 % to 0.968 %. The input path reads 4.0017 and the DAC path
+3.9762 at tt, against 4.016 and 3.980 on the schematic.
+
+The output common mode misses our own row at every corner. The error follows the differential output
+(at tt −38.9 mV at +0.60 V and +54.3 mV at −0.61 V, at the amplify ends of the ordinary pass), so one
+output drives the common-mode loops harder than the other. The OTA's own extraction has 8.9 fF from OUTN
+to its first-stage sense node CMS1 against 1.1 fF from OUTP, and that imbalance alone would move CMS1
+by about 10 mV for a 0.3 V output step, but we have not shown that it is the cause. The row stays in
+signoff/pending. On the schematic the same bench read 14.75 mV at worst.
 
 ## Second measures
 
@@ -249,27 +255,34 @@ window starts in period 2), and we have not split that difference further.
 ## Faults
 
 Each planted fault of the specification is a patch under tests/faults and a [[fault]] entry of
-signoff/nss_mdac.toml, whose build remakes the views that the patch touches.
+signoff/nss_mdac.toml, whose build remakes the views that the patch touches. The faults check of
+`signoff run signoff/nss_mdac.toml` applies each to a copy of the project and requires the named check
+to fail there.
 
-| fault | patch | build | must fail | FAULT_HEAD
-|---|---|---|---|---|
-| tail_quarter | nine of the twelve output units of the OTA's tail mirror become dummies | make ota nss_mdac | spec:settling_error | FAULT_TAIL |
-| cf_doubled | CF takes the four CB2 units of the top and bottom rows of each array, 8 units | make nss_mdac | spec:gain_error | FAULT_CF |
-| dac_unit_moved | D1 trades places with the dummy on its left in the MDAC's arrays | make nss_mdac | make check-centroid | FAULT_MOVED |
-| dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid | FAULT_SWAPPED |
-| m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs | FAULT_SHORT |
+| fault | patch | build | must fail |
+|---|---|---|---|
+| tail_quarter | nine of the twelve output units of the OTA's tail mirror become dummies | make ota nss_mdac | spec:settling_error |
+| cf_doubled | CF takes the four CB2 units of the top and bottom rows of each array, 8 units | make nss_mdac | spec:gain_error |
+| dac_unit_moved | D1 trades places with the dummy on its left in the MDAC's arrays | make nss_mdac | make check-centroid |
+| dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid |
+| m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs |
 
 ## Weaknesses
 
+- The output common mode misses our row after extraction (Figures), and its cause is not shown.
 - The settling bench drives the input only to ±FS/4. With periods at ±FS/2, ngspice stopped on a time
   step too small at the P1 edge after the input moved to or from full scale (ff_cold with trapezoidal
   and gear integration, ff_hot and tt with gear). The bootstrap bench reaches full scale on one switch.
-- The device check reads the bootstrap's inner nets by their schematic names. On an extracted netlist
-  they may be renamed, and the settling run would then fail as a whole.
-- The gain bench measures CB1 only, and codes 3, 4 and 5 only. CB1 and CB2 differ by about 3 mV of
-  offset at tt.
-- A settling run takes about 8.3 minutes on one core on the schematic, and a gain run about 1.9 minutes
-  (the CI run of commit 66f6888), so the 40-sample gain row costs about 76 core-minutes.
+- device_vmax_v is read at the sampled time points, and the first point after a channel stops being
+  inverted can lie past the instant, so the figure can read up to about 0.09 V low
+  (benches/nss_mdac/README.md).
+- The gain bench measures CB1 only, and codes 3, 4 and 5 only. A waiting CB2 still couples 7.8 fF to
+  CA and 5.6 fF to CB1 after extraction, and only the CB1 path is measured.
+- A settling run on the extracted MDAC takes about 13 minutes and a gain run about 2.5 minutes, and
+  building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
+- The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.
+- The bootstrapped switch's boosted gate runs 24.7 um of wire inside the cell, and we have not measured
+  its coupling to IN and OUT.
 
 ## Bias current
 

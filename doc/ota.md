@@ -27,7 +27,11 @@ The OTA was first sized for 50 fF capacitor units (Cc 218 fF, gm1 84 uS, 29.8 uA
 
 ## Layout
 
-The cell is 102.2 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` on commit c5c8810 gives 15354 um2). The six-fold bias mirror now reaches past the right edge of the resistors, which accounts for most of the growth from 13635 um2. The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks.
+The cell is 102.2 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` on commit c5c8810 gives 15354 um2). The six-fold bias mirror now reaches past the right edge of the resistors, which accounts for most of the growth from 13635 um2. The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks. Each port also leaves the channel on a TopMetal1 strap from a TopVia1 on its track
+up to the cell's top edge, where the MDAC takes it (EXITS in gatra/blocks/ota.py). The pad sits where it
+keeps its space from the neighbouring tracks. VCMO's track is stretched on Metal5 to such a place, and
+OUTP and OUTN are stretched across the channel, so that each leaves on the side of the MDAC half it feeds
+back to.
 
 The layout is mirror-symmetric about the cell's middle wherever a differential pair of nets is concerned:
 
@@ -70,6 +74,11 @@ From `signoff run signoff/nss_mdac.toml` on commit c5c8810, on the extracted net
 | ugf_mhz, differential crossing (MHz) | 6.78 | 7.16 | 4.80 | 9.16 | 6.09 | no row |
 
 ota_dc_gain_mc reads 66.83 dB to 67.22 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (`signoff sim signoff/nss_mdac.toml ota_loop --samples 0`, extracted, on commit c5c8810). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
+
+With the port exits (`signoff run signoff/nss_mdac.toml` on the working tree that became commit
+007df1e, extracted), the margins moved: ota_phase_margin is worst at 58.9 deg at ff_cold (was 59.66)
+and ota_cm_phase_margin at 65.4 deg at ff_hot (was 72.83). The gain is unchanged at 60.84 dB at ss_hot
+and 66.83 dB to 67.22 dB over the samples, and ota_cm_error is worst at 7.12 mV at ff_cold.
 
 ### Settling at the slow end
 
