@@ -143,7 +143,6 @@ SHIELDED = {"XP": "ring_summing_p", "XN": "ring_summing_n", "INP": "ring_summing
             "CB1_P": "ring_switches_p", "CB2_P": "ring_switches_p", "CB1_N": "ring_switches_n",
             "CB2_N": "ring_switches_n"}  # net: the ring whose VSS its rails join
 QUIET = "VSS"
-POWER_FIRST = False  # the supplies are routed after the shielded nets and before the rest
 SWITCH_ROW = ["dac1", "dac7", "dac5", "dac3", "ret_ca", "ret_cb1", "ret_cb2", "dac6", "dac4", "dac2", "dac8"]  # in the order of their buses
 SUMMING_ROW = ["top", "cf"]
 BOOTSTRAPS = ["boot_ca", "boot_cb1", "boot_cb2"]  # from the array up
@@ -282,8 +281,7 @@ def _build(layout, name):
     router = route.GridRouter(top, area=bounds.enlarged(route.MARGIN, route.MARGIN))
     members = nets()
     power = ["VSS", "VDD"]
-    rest = [net for net in members if net not in SHIELDED and net not in power]
-    order = list(SHIELDED) + (power + rest if POWER_FIRST else rest + power)
+    order = list(SHIELDED) + [net for net in members if net not in SHIELDED and net not in power] + power
     for net in order:
         found = _pins(top, members[net], pins)
         if net in port_pins:
