@@ -36,7 +36,7 @@ The review of the plan found ten faults before any design work, and one more (11
      - The planned sign-off time grows about four times on a 2-core machine and was never timed.
      - serious
      - A per-run budget with a 2-core column, and short forms of the long decks.
-     - doc/ci_budget.md, with the OTA's run times and one run of CI on two cores. The MDAC's run times are not built yet.
+     - doc/ci_budget.md, with the OTA's run times, one run of CI on two cores before the MDAC benches existed, and the run times of the MDAC's benches on the extracted MDAC on eight cores. The sum of those times puts the nss_mdac sign-off at about 220 core-minutes, so CI does not fit 60 minutes on two cores. The short forms tried (longer time steps) moved figures or stopped on a time step too small and were not taken, and no 2-core run of the laid-out MDAC was made.
    * - 6
      - With capacitors only the summing nodes have no DC path, so the bench's DC gain had no fixed meaning.
      - moderate
@@ -93,7 +93,7 @@ Review of the unit change
    * - L8
      - The first extraction of the MDAC read a stage gain of 4.31 at tt (7.8 % error, against 4.016 on the schematic) and 4.28 to 4.33 at every corner (``signoff sim signoff/nss_mdac.toml gain --samples 0`` on the first routed layout, not kept). The array ran the Metal4 bottom-plate tracks of different capacitors side by side over whole columns, and the extracted netlist had 107 fF from CA's bottom plates to CB2's and 43 fF from CB1's to CB2's. A waiting CB holds its sample on a floating bottom plate for a whole period, and it took up a share of CA's steps, which shows as a memory of the previous input.
      - ``caps.mim_array`` puts a DUM track on each side of every bottom-plate track, tied to the bottom row of dummies, and with ``shielded`` it puts the named buses first, each with a DUM line below it. The MDAC shields CB1 and CB2 that way, and the top level routes their bottom-plate nets between VSS rails, as it does the summing nodes and the inputs.
-     - tests/test_caps.py (no two bottom-plate tracks side by side, the shielded buses). After the change the largest coupling of a CB bottom plate to another stepping net is 9.2 fF (CB1 to CA on the p side) and the gain read 4.0017 on the input path and 3.9762 on the DAC path at tt, 0.595 % (``signoff sim signoff/nss_mdac.toml gain --samples 0 --corner tt`` on the layout before the router's notch fill, which changes no net). The run below holds every corner.
+     - tests/test_caps.py (no two bottom-plate tracks side by side, the shielded buses). After the change the largest coupling of a CB bottom plate to another stepping net is 9.2 fF (CB1 to CA on the p side) and the gain read 4.0017 on the input path and 3.9762 on the DAC path at tt, 0.595 % (``signoff sim signoff/nss_mdac.toml gain --samples 0 --corner tt`` on the layout before the router's notch fill, which changes no net). doc/nss_mdac.md (Figures) gives every corner.
 
 Cases from the second review
 ----------------------------
