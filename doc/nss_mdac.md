@@ -230,9 +230,11 @@ to 0.108 %FS and the gain error from 0.856 % to 0.968 %. The input path reads 4.
 The output common mode misses our own row at every corner. The error follows the differential output
 (at tt −38.9 mV at +0.60 V and +54.3 mV at −0.61 V, at the amplify ends of the ordinary pass), so one
 output drives the common-mode loops harder than the other. The OTA's own extraction has 8.9 fF from OUTN
-to its first-stage sense node CMS1 against 1.1 fF from OUTP, and that imbalance alone would move CMS1
-by about 10 mV for a 0.3 V output step, but we have not shown that it is the cause. The row stays in
-signoff/pending. On the schematic the same bench read 14.75 mV at worst.
+to its first-stage sense node CMS1 against 1.1 fF from OUTP, and that imbalance alone moves CMS1 by
+about 10 mV for a 0.3 V output step. With that one capacitor set to the OUTP side's 1.1 fF in the
+extracted netlist of the tt run, and the deck run again with ngspice alone, the bench read 13.5 mV,
+no longer following the output. The cause is thus in the OTA's routing, which is not mended yet, and
+the row stays in signoff/pending. On the schematic the same bench read 14.75 mV at worst.
 
 ## Second measures
 
@@ -269,7 +271,8 @@ to fail there.
 
 ## Weaknesses
 
-- The output common mode misses our row after extraction (Figures), and its cause is not shown.
+- The output common mode misses our row after extraction, because the OTA's routing couples OUTN to
+  CMS1 more than OUTP (Figures).
 - The settling bench drives the input only to ±FS/4. With periods at ±FS/2, ngspice stopped on a time
   step too small at the P1 edge after the input moved to or from full scale (ff_cold with trapezoidal
   and gear integration, ff_hot and tt with gear). The bootstrap bench reaches full scale on one switch.
