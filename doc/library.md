@@ -70,7 +70,7 @@ the pmos n-well of one and the REFN tap of the next).
 
 In an array no two bottom-plate tracks run side by side. A capacitor whose bottom plate floats while it
 holds a sample (the MDAC's waiting CB) would otherwise take up the steps of its neighbours through the
-coupling of tracks that span a whole column: before the DUM tracks, the extracted MDAC showed 107 fF
+coupling of tracks that span a whole column: before the DUM tracks, the extracted MDAC showed 107 fF (the run is named in doc/design_review.rst, L8)
 from CA's bottom plates to CB2's. The DUM tracks join the bottom row of dummies, and a unit too small
 for tracks beside the TOP stub puts them anywhere under its column. An array whose column cannot hold
 a DUM track beside every bottom-plate track fails with the count that fits.
