@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+BUILT := build/.built
+SOURCES := $(shell find gatra -name '*.py') pyproject.toml
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -22,8 +24,12 @@ TIED = build/gds/ota.gds build/gds/bootstrap.gds build/gds/nss_mdac.gds build/ti
 
 .PHONY: all venv ota nss_mdac tiles check-centroid check-rings test clean
 
-all: $(STAMP)
+# make test reuses the views that make built, unless a source changed since.
+all: $(BUILT)
+
+$(BUILT): $(STAMP) $(SOURCES)
 	$(VPY) -m gatra.build build
+	touch $@
 
 venv: $(STAMP)
 
@@ -48,7 +54,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # Every sign-off run goes ahead after a failure, so one call shows all verdicts.
-test: all
+test: $(BUILT)
 	@mkdir -p build; \
 	failed=""; \
 	$(VPY) -m pytest -q || failed="pytest"; \

@@ -263,7 +263,7 @@ to fail there.
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| tail_quarter | nine of the twelve output units of the OTA's tail mirror are wired as reference units, in the schematic and the layout, so the tail keeps a quarter of its W | make ota nss_mdac | spec:settling_error |
+| tail_quarter | the drains of nine of the twelve output units of the OTA's tail mirror are left open, in the schematic and the layout, so the tail keeps a quarter of its W and of its current | make ota nss_mdac | spec:settling_error |
 | cf_doubled | CF takes the four CB2 units of the top and bottom rows of each array, 8 units | make nss_mdac | spec:gain_error |
 | dac_unit_moved | D1 trades places with the dummy on its left in the MDAC's arrays | make nss_mdac | make check-centroid |
 | dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid |
