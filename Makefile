@@ -20,9 +20,10 @@ GROUPED = build/gds/ota.gds build/gds/nss_mdac.gds build/tiles/gds/abba_*.gds bu
 TIED = build/gds/ota.gds build/gds/bootstrap.gds build/gds/nss_mdac.gds build/tiles/gds/abba_*.gds build/tiles/gds/cc_*.gds build/tiles/gds/mirror_*.gds \
 	build/tiles/gds/nmos_*.gds build/tiles/gds/pmos_*.gds build/tiles/gds/hv_*.gds build/tiles/gds/guarded_*.gds \
 	build/tiles/gds/rstring_*.gds build/tiles/gds/rppd_*.gds build/tiles/gds/rhigh_*.gds build/tiles/gds/detour_*.gds \
-	build/tiles/gds/tg_*.gds build/tiles/gds/inv_*.gds build/tiles/gds/line_driver_*.gds build/tiles/gds/dac_switch_*.gds
+	build/tiles/gds/tg_*.gds build/tiles/gds/inv_*.gds build/tiles/gds/line_driver_*.gds build/tiles/gds/dac_switch_*.gds \
+	build/tiles/gds/hbt_*.gds
 
-.PHONY: all venv ota nss_mdac tiles check-centroid check-rings test clean
+.PHONY: all venv ota nss_mdac bandgap tiles check-centroid check-rings test clean
 
 # make test reuses the views that make built, unless a source changed since.
 all: $(BUILT)
@@ -38,6 +39,9 @@ ota: $(STAMP)
 
 nss_mdac: $(STAMP)
 	$(VPY) -m gatra.build build benches nss_mdac
+
+bandgap: $(STAMP)
+	$(VPY) -m gatra.build build bandgap bandgap_offset
 
 tiles: $(STAMP)
 	$(VPY) -m gatra.build build tiles

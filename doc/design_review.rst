@@ -56,12 +56,12 @@ The review of the plan found ten faults before any design work, and one more (11
      - A load error of 0.05 % of VREF is a code-dependent DAC error near −65 dBc.
      - moderate
      - The vref_load_error limit is 0.005 % in the locked limits.
-     - Not built yet (row vref_load_error of the bandgap).
+     - Row vref_load_error of signoff/bandgap.toml, with the vref bench's switched-capacitor DAC model (benches/bandgap). On the schematic the row is met at five corners, 0.00236 % at ss_hot at worst (doc/bandgap.md, Figures). The layout is not drawn yet, so the row stays in signoff/pending.
    * - 10
      - The plan had wrong ff_hot PMOS figures, the wrong tightest headroom corner and no offset target for the bandgap's error amplifier.
      - minor
      - The plan's numbers were corrected.
-     - The OTA rows at ss_hot. Row vref_value_mc is not built yet.
+     - The OTA rows at ss_hot. Row vref_value_mc on the bandgap's schematic: 40 samples from the supply ramp (doc/bandgap.md, Figures). The amplifier's sigma(Vos) came out at 0.59 mV over 40 samples, but the kit's npn13G2 area mismatch (10 % sigma a device) was the larger part, so the branches hold 4 and 32 units.
    * - 11
      - Unshaped DAC unit mismatch with 25 fF units failed 66 dB in some draws, and no binding row applied mismatch to the SNDR.
      - serious
@@ -89,7 +89,7 @@ Review of the unit change
      - Eight 75 fF units switching from VSS to VREFP kick the reference's 2 pF by 138 mV, and a buffer sized by its capacitor does not recover at 125 C. The end of the sample phase had no row.
      - serious
      - The buffer is sized by gm (at least 120 uS at ss_hot from a PTAT bias) with 2 pF to 2.5 pF of decoupling, the vref bench's DAC model returns its top plates with the OTA's time constant, and a row of our own holds the error at the end of the sample phase.
-     - Not built yet (bandgap and its vref bench).
+     - Rows vref_load_error and our vref_sample_error in signoff/bandgap.toml, at five corners with the DAC model that returns its top plates with 41 ns over the 8→8 and 0→0 code pairs. The follower has 180 uS at ss_hot (7.7 uA), from a ramp transient of the schematic probed at 59 us (a scratch deck, not kept). On the schematic both rows are met at every corner. The first buffer missed both by about three times, through a rise of its filtered gate between kicks, and was changed (doc/bandgap.md, Buffer under the DAC load).
    * - L8
      - The first extraction of the MDAC read a stage gain of 4.31 at tt (7.8 % error, against 4.016 on the schematic) and 4.28 to 4.33 at every corner (``signoff sim signoff/nss_mdac.toml gain --samples 0`` on the first routed layout, not kept). The array ran the Metal4 bottom-plate tracks of different capacitors side by side over whole columns, and the extracted netlist had 107 fF from CA's bottom plates to CB2's and 43 fF from CB1's to CB2's. A waiting CB holds its sample on a floating bottom plate for a whole period, and it took up a share of CA's steps, which shows as a memory of the previous input.
      - ``caps.mim_array`` puts a DUM track on each side of every bottom-plate track, tied to the bottom row of dummies, and with ``shielded`` it puts the named buses first, each with a DUM line below it. The MDAC shields CB1 and CB2 that way, and the top level routes their bottom-plate nets between VSS rails, as it does the summing nodes and the inputs.
@@ -98,7 +98,7 @@ Review of the unit change
 Cases from the second review
 ----------------------------
 
-None of these is closed yet, because the bandgap and the sndr bench do not exist. Each has a row in signoff/pending, and its rule is written into the design note of the part that will carry it (doc/bandgap.md, doc/nss_mdac.md). Case 4 is carried on the MDAC's side by its benches on the extracted MDAC, and case 2 needs the sndr bench, which has the laid-out MDAC to measure now.
+Cases 1 and 4 are carried by the bandgap's benches on its schematic, and each row that carries them waits in signoff/pending for the bandgap's layout. Cases 2 and 3 need the sndr bench, which does not exist yet, and each has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ None of these is closed yet, because the bandgap and the sndr bench do not exist
    * - 1
      - Startup latch with offset. The error amplifier's offset can hold the bandgap in a low state, and startup still passes because it compares with the run's own final value and has no mismatch samples.
      - Every vref run starts from a discharged circuit and a supply ramp, and startup fails unless the final value lies within 0.57 V to 0.63 V.
-     - Not built yet (bandgap)
+     - Every bench of signoff/bandgap.toml starts from the ramp with no initial guess, and startup prints its figure only inside the window (benches/bandgap/README.md). vref_value_mc runs its 40 samples from the ramp. tests/test_bandgap_start.py starts the bandgap_offset view with the amplifier's offset at +5 and −5 sigma (2.95 mV) at the five corners. The start-up circuit releases at 60 % to 75 % of the final core current (doc/bandgap.md).
    * - 2
      - Sampling distortion not seen by sndr. The loop takes the input sampling as ideal, so a cubic sampling error at ss_cold reaches no row.
      - The extracted stage's sampled charge is measured against input over the whole −1 dBFS range at every corner, and the sndr loop applies that curve.
@@ -119,11 +119,11 @@ None of these is closed yet, because the bandgap and the sndr bench do not exist
    * - 3
      - Bandgap noise not in sndr. VREF noise reaches the stage unshaped, and no bench includes it.
      - The extracted bandgap's VREF noise is simulated at each corner with folding, and the sndr loop multiplies it by the DAC code.
-     - Not built yet (bandgap, sndr bench)
+     - The noise bench and our row vref_noise (60 uVrms) exist and run on the schematic, where the row is missed at every corner (doc/bandgap.md, Figures). The sndr bench is not built yet.
    * - 4
      - IBIAS_OUT never measured.
      - IBIAS_OUT is measured into an NMOS diode at every corner and over mismatch, with a project row, and the MDAC benches are driven with the current measured at that corner.
-     - The MDAC's settling and gain benches run at IBIAS 1.7 uA and the supply current at 2.3 uA (benches/nss_mdac, on the extracted MDAC; doc/nss_mdac.md). The bandgap's IBIAS_OUT row is not built yet. The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
+     - The MDAC's settling and gain benches run at IBIAS 1.7 uA and the supply current at 2.3 uA (benches/nss_mdac, on the extracted MDAC; doc/nss_mdac.md). The bandgap's vref bench measures IBIAS_OUT into an NMOS diode like the OTA's, held by our rows ibias_out (five corners) and ibias_out_mc (40 samples), both met on the schematic (doc/bandgap.md, Figures). The case holds for the OTA as built: with 1.8 uA in place of 2 uA its differential loop crossing falls from 7.21 MHz to 6.63 MHz at tt and from 5.07 MHz to 4.68 MHz at ss_hot (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0 --at ibias_current=2u,1.8u` on commit c5c8810), which takes about 0.6 of the time constants left for settling.
 
 Cases found while building the library
 --------------------------------------

@@ -8,7 +8,8 @@ BLOCKS = {
     "nss_mdac": "gatra.blocks.nss_mdac",
 }
 # Blocks whose layout is not drawn: only their schematic is written.
-SCHEMATICS = {}
+# The offset view is the project's start-up case, never signed off.
+SCHEMATICS = {"bandgap": ("gatra.blocks.bandgap", "schematic"), "bandgap_offset": ("gatra.blocks.bandgap", "offset_schematic")}
 
 
 def build(out, names=None):
@@ -21,7 +22,8 @@ def build(out, names=None):
             build_benches(out / "benches")
             continue
         if name in SCHEMATICS:
-            path = importlib.import_module(SCHEMATICS[name]).schematic().write_spice(out / "spice" / f"{name}.spice")
+            module, function = SCHEMATICS[name]
+            path = getattr(importlib.import_module(module), function)().write_spice(out / "spice" / f"{name}.spice")
             print(f"built {path}")
             continue
         if name not in BLOCKS:

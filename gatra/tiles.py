@@ -1,5 +1,5 @@
 """The primitive grid that signoff/tiles.toml holds to DRC, LVS and extraction."""
-from gatra.primitives import caps, detour, mos, pairs, resistors, rings, switches
+from gatra.primitives import bipolar, caps, detour, mos, pairs, resistors, rings, switches
 
 # The DAC of one side: eight units D1 to D8 in the reference paper's common-centroid order, each pair
 # (i, 9 - i) used together, inside eight units of CS.
@@ -107,6 +107,8 @@ GRID = [
     (resistors.resistor_string, dict(kind="rppd", width="0.5u", unit_length="0.5u", ratios=(1, 2), dummies=1)),
     (resistors.resistor, dict(kind="rppd", width="0.5u", length="0.5u", segments=1)),
     (resistors.resistor, dict(kind="rhigh", width="0.5u", length="0.5u", segments=1)),
+    # BIPOLAR
+    (bipolar.npn, dict()),
 ]
 
 

@@ -71,9 +71,11 @@ def flat(node):
     return re.sub(r"^(x[^.]*\.)((?:x[\w\[\]]*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), node)
 
 
-def read(path, names=(), least_points=2):
+def read(path, names=(), least_points=2, scale="time"):
     """The file's vectors; a missing file or column, a garbled or non-finite number, a row of another
-    width, time that runs backwards or fewer than least_points rows fails."""
+    width, time that runs backwards or fewer than least_points rows fails.
+
+    The first column is the scale, which an AC or noise sweep names frequency; it is kept as time."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file; did the deck's wrdata run?")
@@ -81,8 +83,8 @@ def read(path, names=(), least_points=2):
     if not lines:
         raise WaveformError(f"{path}: the file is empty")
     header = lines[0].split()
-    if header[0] != "time" or len(header) < 2:
-        raise WaveformError(f"{path}: the first line must name the columns, time first "
+    if header[0] != scale or len(header) < 2:
+        raise WaveformError(f"{path}: the first line must name the columns, {scale} first "
                             f"(set wr_singlescale and wr_vecnames); it reads {lines[0][:80]!r}")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path}: a column is named twice in {' '.join(header)}")
@@ -108,7 +110,7 @@ def read(path, names=(), least_points=2):
 
     time = table[:, 0]
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise WaveformError(f"{path}: time does not run forward")
+        raise WaveformError(f"{path}: {scale} does not run forward")
     return Waveforms(path, time, {name: table[:, index] for index, name in enumerate(header) if index})
 
 

@@ -18,10 +18,11 @@ The library is proved by two blocks built from it and signed off:
 
 | command | what it does |
 |---|---|
-| `make` | creates .venv on first use and builds every layout, netlist and view into build/ |
+| `make` | creates .venv on first use and builds every layout, netlist and view into build/, and again only after a source changed |
 | `make test` | runs pytest, the centroid test and the ring check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make ota` | rebuilds the OTA's views only |
 | `make nss_mdac` | rebuilds the MDAC's layout and schematic and the benches' PWL files (the routing takes about 6.5 minutes) |
+| `make bandgap` | rebuilds the bandgap's schematic and its offset view for the start-up test |
 | `make tiles` | rebuilds the primitive grid of signoff/tiles.toml only |
 | `make check-centroid` | holds every matched group in the built GDS to its declared axis, within 5 nm |
 | `make check-rings` | holds every recorded guard ring, shield and bulk tie in the built GDS to the drawing |
@@ -35,7 +36,7 @@ A block is signed off only when its run ends with the line SIGNOFF PASS. A run t
 |---|---|
 | gatra/ | the library: kit access, tiles, primitives, router, blocks, sizing, behavioural model, checks |
 | benches/ | ngspice decks and their post scripts, one folder for each block |
-| signoff/ | sign-off configurations (nss_mdac.toml for the OTA and the MDAC, tiles.toml for the primitive grid), the locked limits copies and the open list (pending) |
+| signoff/ | sign-off configurations (nss_mdac.toml for the OTA and the MDAC, bandgap.toml for the bandgap, tiles.toml for the primitive grid), the locked limits copies and the open list (pending) |
 | tests/ | pytest files, with tests/cases (inputs we write), tests/fixtures (files from elsewhere) and tests/faults (patches) |
 | views/ | committed symbols, LEF and Verilog-A |
 | doc/ | datasheets, the design review table and notes |

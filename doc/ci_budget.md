@@ -78,3 +78,27 @@ runs to 93 s (gain) and 124 s (settling) at tt with figures within a tenth of th
 writes fewer points than the post scripts ask for, and a 1 ns step stopped on a time step too small at
 tt or ff_cold. Neither was taken. The 40-sample gain row alone is about 112 core-minutes, and the
 specification asks for 40 samples.
+
+## Bandgap benches
+
+signoff/bandgap.toml runs its six benches on the bandgap's schematic, since the layout is not drawn
+yet. Times are taken from the run folders as above, in `taskset -c 2-7 signoff run
+signoff/bandgap.toml` on the working tree of the bandgap's first commit, which shared the machine
+with a CI run pinned to cores 0 and 1. Its spec check took 480 s and 45 CPU-minutes.
+
+| bench | runs | seconds a run | CPU-seconds in all |
+|---|---|---|---|
+| vref | 5 corners and 40 samples at tt | 44 to 52 at the corners, median 32 over the samples | 1497 |
+| tempco (stretch rows, eight temperatures a run) | 5 corners and 40 samples at tt | 21 to 26, median 24 | 1067 |
+| startup | 5 corners | 5 to 6 | 28 |
+| line | 5 corners | 6 to 7 | 30 |
+| psrr | 5 corners | 6 to 8 | 34 |
+| noise | 5 corners | 2 | 10 |
+
+The 40 tempco samples serve only the tempco_mc stretch row and take about 40 % of the time. The
+plan's 3 minutes on eight cores holds only on a whole machine, and on two cores the bandgap needs
+about 22 minutes against the planned 10.
+
+`make test` no longer builds the views a second time: `make` leaves a stamp, build/.built, and
+`make test` rebuilds only when a file under gatra/ or pyproject.toml is newer than it. That saves the
+MDAC's 6.5 minutes of routing once in every CI run.

@@ -52,6 +52,7 @@ ring around a bare box and cannot see what lies inside, so its caller keeps thes
 | `caps.mim_array(unit, columns, rows, placement, names, pairs, centred, dummies, shielded)` | cap_cmim unit array with a dummy ring and a placement map, each unit's bottom plate on its own Metal4 track between two DUM tracks, down to its capacitor's Metal3 bus; the buses of shielded capacitors come first, each with a DUM line below it | TOP, one port a capacitor, DUM |
 | `resistors.resistor(kind, width, length, segments, gap)` | rhigh or rppd in series segments with a substrate tap | PLUS MINUS B |
 | `resistors.resistor_string(kind, width, unit_length, ratios, dummies, gap)` | two or three resistors of equal units, interdigitated about one centroid, in a substrate ring | PLUS1 MINUS1 PLUS2 MINUS2 [PLUS3 MINUS3] B |
+| `bipolar.npn()` | one npn13G2 of the kit's only extracted size (one 0.07 um x 0.9 um emitter) with a ptap strip over the PCell's substrate ring; larger devices are units in parallel, and any other size is refused naming Nx, le or we | C B E S |
 | `rings.guard(tile, instances, kind, net)` | a ptap or ntap ring around placed instances of a tile, recorded | (the tile's) |
 | `rings.double_guard(tile, instances, ntap_net, ptap_net)` | an ntap ring inside a ptap ring, both recorded | (the tile's) |
 | `rings.guarded_mos(kind, width, length, fingers, double)` | one device without its own tap, in its rings, thin or thick oxide | D G S B, and NW or SUB for a double ring |
