@@ -118,16 +118,52 @@ current ΔVBE/R1 = 806.6 nA against VT·ln 8/R1 = 791.8 nA, and VR = 0.60022 V a
 (R3/R2)·(VBE + (R2/R1)·VT·ln 8) = 0.59569 V with VBE = 0.62282 V. Each must hold within 5 % (1.5 % for
 VR), which catches a factor of 2 or a swapped sign. The vref bench checks its DAC model's charge
 against the hand figures in every phase, and the noise integral is held to a hand case in
-tests/test_bandgap_checks.py (benches/bandgap/README.md). A hand estimate of the bandgap's own noise
-from its resistors and amplifier was not made.
+tests/test_bandgap_checks.py (benches/bandgap/README.md).
+
+The noise is compared with a hand estimate of its white floor at tt. A fit of A/f + B to the noise
+bench's spectrum at tt from 1 kHz to 50 kHz (the run above) gives a white floor of 0.61 uV/rtHz (0.66
+from 100 Hz to 3 kHz) and a flicker part of 48 uV/rtHz at 1 Hz. The hand estimate takes each source's
+white density at the operating point, with gm and currents read from a ramp transient at tt
+probed at 59 us (a scratch deck, not kept), and with 4kT·(2/3)·gm for a device in
+moderate inversion, 2qI for one in weak inversion and for the npn13G2 branches, and refers every source
+at the amplifier's input to VREF by R3/R1 + R3/R2 = 5.03. Branch node A is 30 kOhm to VSS (the first
+branch's 1/gm in parallel with R2) and branch node B 84 kOhm.
+
+| source | at VREF (nV/rtHz) |
+|---|---|
+| error amplifier: pair (weak inversion, 0.27 uA a side) and loads | 357 |
+| leg of branch B, into node B | 211 |
+| leg of R3, into R3 (22.5 uS) | 151 |
+| R1 | 141 |
+| first and second branch's shot noise | 76 and 68 |
+| leg of branch A, into node A | 75 |
+| R2 of branch B, R2 of branch A | 75 and 27 |
+| R3 | 71 |
+| buffer's amplifier, at unity (its pair and loads taken like the error amplifier's, 0.27 uA a side) | 71 |
+| sum of squares | 497 |
+
+0.50 uV/rtHz by hand against 0.61 uV/rtHz fitted is 0.81 times, close enough to catch a factor of 2.
+The fit and the hand sum are not kept as code, so no test holds them.
 
 ## Misses and weaknesses
 
-- VREF noise is 216 uVrms to 318 uVrms in band against our 60 uVrms, at every corner. Flicker noise
-  of the PMOS legs and the amplifier's loads sets most of it, then the amplifier's pair and R1
-  (a breakdown from a scratch `.noise` run at tt, not kept). Four times less noise needs about
-  sixteen times the gate area of those devices, which would slow the core's loop and its start-up, or
-  chopping of the amplifier. No attempt has been made yet.
+- VREF noise is 216 uVrms to 318 uVrms in band against our 60 uVrms, at every corner. The spectrum at
+  tt falls from 4.6 uV/rtHz at 100 Hz to 0.80 uV/rtHz at 10 kHz and 0.42 uV/rtHz at 100 kHz, so
+  flicker noise and the white floor (Second measures) give about equal shares of the 251 uVrms. 60
+  uVrms over 166.7 kHz allows 0.15 uV/rtHz in all, which the R3 leg alone takes. Three changes were
+  tried on copies of the schematic with
+  `signoff sim signoff/bandgap.toml noise --schematic --samples 0` (and startup), none kept:
+
+  | attempt | change | noise_uv at the five corners | result |
+  |---|---|---|---|
+  | A | the amplifier's tail four times wider (2.2 uA), loads 12u/10u | not measured | at tt the noise run's transient fallback had not reached its point after 12 minutes and was stopped, and ss_cold ended on an ngspice error |
+  | B | four times the gate area of the legs (24u/12u), loads (6u/20u) and pair (20u/20u) | 173 to 282 | start-up met (13.1 us at ss_cold); 11 % to 20 % less noise |
+  | C | B with A's tail and loads 24u/20u | 159 to 285, ff_cold no operating point | VREF did not settle at tt, ss_cold and ff_cold (3.7 mV over the last 5 us at tt) |
+
+  More gate area buys little, and lower white noise needs more current in the legs, R3 and the
+  amplifier, while the supply row leaves 1.1 uA at ff_cold. The row is thus out of reach for this
+  core within 25 uA, on these three attempts and the estimate above, and it stays in signoff/pending
+  as missed.
 - line_regulation (7.16 mV/V at ss_hot, 5.93 at ff_hot), psrr (30 dB to 41 dB) and tempco_mc (42.8
   ppm/K mean) miss their stretch rows.
 - ngspice finds no DC operating point for the schematic, so the noise bench's point comes from a
