@@ -89,7 +89,7 @@ Review of the unit change
      - Eight 75 fF units switching from VSS to VREFP kick the reference's 2 pF by 138 mV, and a buffer sized by its capacitor does not recover at 125 C. The end of the sample phase had no row.
      - serious
      - The buffer is sized by gm (at least 120 uS at ss_hot from a PTAT bias) with 2 pF to 2.5 pF of decoupling, the vref bench's DAC model returns its top plates with the OTA's time constant, and a row of our own holds the error at the end of the sample phase.
-     - Rows vref_load_error and our vref_sample_error in signoff/bandgap.toml, at five corners with the DAC model that returns its top plates with 41 ns over the 8→8 and 0→0 code pairs. The follower has 180 uS at ss_hot (7.7 uA), from a ramp transient of the schematic probed at 59 us (a scratch deck, not kept). On the schematic both rows are met at every corner. The first buffer missed both by about three times, through a rise of its filtered gate between kicks, and was changed (doc/bandgap.md, Buffer under the DAC load).
+     - Rows vref_load_error and our vref_sample_error in signoff/bandgap.toml, at five corners with the DAC model that returns its top plates with 41 ns over the 8→8 and 0→0 code pairs. The follower has 180 uS at ss_hot (7.7 uA), from a ramp transient of the schematic probed at 59 us (a scratch deck, not kept). On the schematic both rows are met at every corner. The first buffer missed both by 2.5 to 4.4 times, through a rise of its filtered gate between kicks, and was changed (doc/bandgap.md, Buffer under the DAC load).
    * - L8
      - The first extraction of the MDAC read a stage gain of 4.31 at tt (7.8 % error, against 4.016 on the schematic) and 4.28 to 4.33 at every corner (``signoff sim signoff/nss_mdac.toml gain --samples 0`` on the first routed layout, not kept). The array ran the Metal4 bottom-plate tracks of different capacitors side by side over whole columns, and the extracted netlist had 107 fF from CA's bottom plates to CB2's and 43 fF from CB1's to CB2's. A waiting CB holds its sample on a floating bottom plate for a whole period, and it took up a share of CA's steps, which shows as a memory of the previous input.
      - ``caps.mim_array`` puts a DUM track on each side of every bottom-plate track, tied to the bottom row of dummies, and with ``shielded`` it puts the named buses first, each with a DUM line below it. The MDAC shields CB1 and CB2 that way, and the top level routes their bottom-plate nets between VSS rails, as it does the summing nodes and the inputs.
