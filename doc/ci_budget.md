@@ -71,8 +71,21 @@ A settling run on the schematic took 468 s and a gain run 223 s of CPU time at t
 so extraction makes a settling run about 1.7 times longer even with the KLU solver, which halved a gain run on the
 extracted netlist.
 
-CI does not end within 60 minutes on two cores. No 2-core run of this commit was made: the estimate
-above is the sum of the measured run times. The short forms that would bring it near the budget were
+CI does not end within 60 minutes on two cores. `env -i HOME=$(mktemp -d) PATH=... taskset -c 0,1
+bash .ci/run` on a clean clone of commit 940481c (the MDAC laid out, no bandgap yet) took 203 minutes
+and failed only on the tail_quarter fault's time-out:
+
+| step | minutes |
+|---|---|
+| packages, tools | 0.0 |
+| venv and pip | 0.5 |
+| build (the MDAC's routing included) | 7.9 |
+| make test | 195.0 |
+
+Inside make test, pytest took 49 s (687 tests), the nss_mdac spec check 7400 s (123 minutes, against
+about 110 from the summed run times), its faults check 4139 s (69 minutes, set by tail_quarter's
+60-minute time-out), and tiles about 5 minutes. The bandgap, which that commit does not have, adds
+about 22 minutes on two cores by its CPU time. The short forms that would bring it near the budget were
 tried (benches/nss_mdac/README.md, "Solver and time step"): a 5 ns step with trtol=1 cut the schematic
 runs to 93 s (gain) and 124 s (settling) at tt with figures within a tenth of their margins there, but
 writes fewer points than the post scripts ask for, and a 1 ns step stopped on a time step too small at
@@ -102,3 +115,8 @@ about 22 minutes against the planned 10.
 `make test` no longer builds the views a second time: `make` leaves a stamp, build/.built, and
 `make test` rebuilds only when a file under gatra/ or pyproject.toml is newer than it. That saves the
 MDAC's 6.5 minutes of routing once in every CI run.
+
+tail_quarter's run in the faults check holds five settling runs of the extracted MDAC with a starved
+OTA, 15 to 18 minutes each, and signoff ran them mostly one after another in both CI runs above, so it
+passed the default 60-minute time-out of a fault's run. signoff/nss_mdac.toml sets patience = 3, so
+that run may take 180 minutes. On two cores that adds about 20 to 30 minutes to the 203 above.

@@ -269,6 +269,18 @@ to fail there.
 | dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid |
 | m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs |
 
+A clean-clone run of `.ci/run` on cores 0 and 1 of commit 940481c, which brought the open-drain
+tail_quarter, caught every fault but tail_quarter (cf_doubled at 49.6 % to 50.4 % of gain error, as
+before). In a copy with its patch, `make ota nss_mdac` built, LVS passed 4 of 4, and `signoff sim
+signoff/nss_mdac.toml settling --samples 0 --corner tt` read 11.28 %FS of settling error (the period-5
+DAC step, +0.456 V at its end against +0.591 V after 5 us) and 401 mV of output common-mode error. The
+faults check, though, runs the fault's five settling runs on the extracted MDAC, 15 to 18 minutes
+each and often one after another, and stopped at its 60-minute time-out, on two cores and again on
+six. signoff/nss_mdac.toml now sets patience = 3, which gives a fault's run 180 minutes. No run with
+that setting has finished yet. The earlier patches of this fault turned the cut units into dummies,
+which shorted IBIAS to VSS through the dummies' strap, or removed only their drain vias, which broke
+LVS and with it the probe names that the settling bench reads.
+
 ## Weaknesses
 
 - The output common mode misses our row after extraction, because the OTA's routing couples OUTN to
