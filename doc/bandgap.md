@@ -18,6 +18,10 @@ is from the schematic.
 
 ## Circuit
 
+The sizing figures in this section (the one-unit spread, the resistor values, the latch of shorter legs,
+the detector's release levels and the pull-down's leakage) come from ramp transients of the schematic
+in scratch decks during the design, which are not kept, and over 40 seeds for the spread.
+
 - Core: branch 1 is four npn13G2 units in parallel, branch 2 thirty-two. The kit gives every
   npn13G2 a 10 % sigma of emitter area (qarea in its HBT mismatch library), and VREF carries the
   first branch's VBE about 4.7 times. With one unit against eight the 40 samples of VREF spread with
