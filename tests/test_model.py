@@ -581,11 +581,12 @@ def test_a_sequence_of_even_length_repeats_without_a_gap():
 
 def test_settling_plan_times_by_hand():
     plan = sequences.settling_plan()
-    # 20 periods of 500 ns, four of them 4.75 us longer
-    assert plan["stop"] == pytest.approx(20 * 0.5e-6 + 4 * 4.75e-6)
+    assert sequences.SETTLED == pytest.approx(1e-6)
+    # 20 periods of 500 ns, four of them 750 ns longer
+    assert plan["stop"] == pytest.approx(20 * 0.5e-6 + 4 * 0.75e-6)
     assert [step["t_end"] for step in plan["steps"]] == pytest.approx([1.5e-6, 2.5e-6, 4e-6, 5e-6])
-    # period 13 ends at 12 x 500 ns + 250 ns + 5 us; period 15 two periods and 4.75 us later, and so on
-    assert [step["t_settled"] for step in plan["steps"]] == pytest.approx([11.25e-6, 17e-6, 23.25e-6, 29e-6])
+    # period 13 ends at 12 x 500 ns + 250 ns + 1 us; period 15 two periods and 750 ns later, and so on
+    assert [step["t_settled"] for step in plan["steps"]] == pytest.approx([7.25e-6, 9e-6, 11.25e-6, 13e-6])
     assert plan["amplify_ends"] == pytest.approx([0.5e-6 * number for number in range(1, 11)])
     assert [step["residue"] for step in plan["steps"]] == pytest.approx([-0.6, 0.6, 0.6, -0.6])
 
@@ -620,7 +621,7 @@ def test_written_includes_run_in_ngspice(tmp_path, monkeypatch):
     assert "set boot_nodes = ( v(xmdac.ca_p) v(xmdac.xboot_ca_p.gate) v(inp) )" in settling
     record = json.loads((tmp_path / "settling.json").read_text())
     assert record["steps"] == sequences.record(sequences.settling_plan())["steps"]
-    assert record["least_points"] == 29000
+    assert record["least_points"] == 13000
 
     # gain.inc at 1.08 V: P1 from the start, P2 of period 3, the input of period 2, and code 5 of
     # period 6 on units 4 to 8

@@ -1,4 +1,4 @@
-MDAC settling of FS/2 residue steps at the end of the 250 ns amplify phase and of a 5 us one
+MDAC settling of FS/2 residue steps at the end of the 250 ns amplify phase and of a 1 us one
 
 .include $ROOT/build/benches/stage.inc
 .include $ROOT/build/benches/settling.inc

@@ -7,7 +7,7 @@ from gatra.model import ModelError, dac, pwl, subadc
 GAIN = 4
 COMMON = 0.6  # V, input common mode
 STEP = subadc.STEP  # FS/8
-SETTLED = 5e-6  # s, the amplify phase that gives V(settled)
+SETTLED = 1e-6  # s, the stretched amplify phase whose end gives V(settled)
 SUPPLY_PERIODS = (2, 3)  # at IBIAS 2.3 uA, one of each CB, after period 1 from the operating point
 LEAST_RATE = 1e9  # points per second of transient that a post script asks of a wrdata file
 CLOCKS = dict(period=500e-9, nonoverlap=5e-9, early=2e-9, edge=1e-9, high=1.0, low=0.0)
@@ -61,8 +61,8 @@ def residues(inputs, pairs):
 # Periods 3 and 5 step to -FS/2 and +FS/2 at the output through the DAC, periods 8 and 10 to +FS/2
 # and -FS/2 through the input, from a CB that holds +-FS/4. Every step starts from zero, since CF is
 # reset and the outputs are shorted in each sample phase. Every measured period has input 0, so that
-# through the 5 us amplify phase each floating plate sits at VCM: at ff_hot on the schematic, steps
-# made with +-FS/8 held in both CA and CB drifted by 0.48 mV/us, from leakage, after settling.
+# through the stretched amplify phase each floating plate sits at VCM: at ff_hot on the schematic,
+# steps made with +-FS/8 held in both CA and CB drifted by 0.48 mV/us, from leakage, after settling.
 SETTLING = Sequence(inputs=(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2 * STEP, 0.0, -2 * STEP, 0.0),
                     codes=(4, 5, 5, 3, 3, 4, 4, 4, 4, 4),
                     measured=(3, 5, 8, 10))

@@ -194,7 +194,7 @@ the waveforms through gatra/checks/waveforms.py.
 
 - settling, at IBIAS 1.7 uA: four residue steps of ±FS/2, two through the DAC path and two through the
   input path, each read at the end of its 250 ns amplify phase and again at the end of the same step
-  with a 5 us amplify phase. error_pct_fs is the largest difference in percent of FS. The bench also
+  with a 1 us amplify phase. error_pct_fs is the largest difference in percent of FS. The bench also
   prints the output common mode at every amplify end (our row mdac_cm_error, 30 mV) and the largest
   terminal-pair voltage of every thin-oxide device in the six bootstrap circuits (our row
   bootstrap_device_voltage, 1.65 V). The input reaches only ±FS/4 here (below).
