@@ -271,15 +271,15 @@ to fail there.
 
 A clean-clone run of `.ci/run` on cores 0 and 1 of commit 940481c, which brought the open-drain
 tail_quarter, caught every fault but tail_quarter (cf_doubled at 49.6 % to 50.4 % of gain error, as
-before). In a copy with its patch, `make ota nss_mdac` built, LVS passed 4 of 4, and `signoff sim
-signoff/nss_mdac.toml settling --samples 0 --corner tt` read 11.28 %FS of settling error (the period-5
-DAC step, +0.456 V at its end against +0.591 V after 5 us) and 401 mV of output common-mode error. The
-faults check, though, runs the fault's five settling runs on the extracted MDAC, 15 to 18 minutes
-each and often one after another, and stopped at its 60-minute time-out, on two cores and again on
-six. signoff/nss_mdac.toml now sets patience = 3, which gives a fault's run 180 minutes. No run with
-that setting has finished yet. The earlier patches of this fault turned the cut units into dummies,
-which shorted IBIAS to VSS through the dummies' strap, or removed only their drain vias, which broke
-LVS and with it the probe names that the settling bench reads.
+before). Its run of five settling runs, one after another, stopped at the 60-minute time-out of a
+fault's run, since a settling run then took 15 to 18 minutes. With the 1 us long phase of the
+settling bench (benches/nss_mdac/README.md) a run takes about 6 minutes. In a copy of commit e979359
+with the patch, `make ota nss_mdac` built, and `signoff run signoff/nss_mdac.toml --only =spec
+--items=settling_error -j 5` failed the row at every corner, from 8.22 %FS at ff_cold to 17.68 %FS at
+ss_hot (12.72 %FS at tt), in 329 s to 349 s a run. signoff/nss_mdac.toml keeps patience = 3 so that
+a loaded machine does not stop that run. The earlier patches of this fault turned the cut units into
+dummies, which shorted IBIAS to VSS through the dummies' strap, or removed only their drain vias,
+which broke LVS and with it the probe names that the settling bench reads.
 
 ## Weaknesses
 
@@ -293,7 +293,7 @@ LVS and with it the probe names that the settling bench reads.
   (benches/nss_mdac/README.md).
 - The gain bench measures CB1 only, and codes 3, 4 and 5 only. A waiting CB2 still couples 7.8 fF to
   CA and 5.6 fF to CB1 after extraction, and only the CB1 path is measured.
-- A settling run on the extracted MDAC takes about 13 minutes and a gain run about 2.5 minutes, and
+- A settling run on the extracted MDAC takes about 6 minutes and a gain run about 2.5 minutes, and
   building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
 - The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.
 - The bootstrapped switch's boosted gate runs 24.7 um of wire inside the cell, and we have not measured
