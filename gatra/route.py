@@ -121,9 +121,10 @@ class Router:
 
     Each net has one track. Nets share a row of the channel only where their spans, taken over the
     whole width of their pins, keep the Metal5 space. Rows are PITCH apart and ordered by the mean
-    height of their nets' pins. A Via4 is drawn only where a vertical ends on its own net's track, so
-    a track is never joined by another net. The plan needs only the pins' x, so the channel's height is
-    known before the tiles beyond it are placed.
+    height of their nets' pins. A track can be made to reach a given x (reach), and two groups of nets
+    can be kept on opposite sides of a quiet net's row (screen). A Via4 is drawn only where a vertical
+    ends on its own net's track, so a track is never joined by another net. The plan needs only the
+    pins' x, so the channel's height is known before the tiles beyond it are placed.
 
     Pins may be on Metal1 to Metal4. The Metal2 and Metal3 pads of a stack are 380 nm squares, and a
     Metal1, Metal2 or Metal3 pin encloses its own via. A Metal4 pin (a MIM terminal brought down) takes
@@ -136,6 +137,8 @@ class Router:
         self.shields = {}  # net -> quiet net
         self.pairs = []  # (first, second)
         self.halves = {}  # net -> x range of the column of a one-pin net in a pair
+        self.reaches = {}  # net -> x that its track must reach
+        self.screens = []  # (nets below, nets above, quiet net between)
         self.unplated = []  # (pin, crossing box) that no plate could screen
         self.nets = {}
         self.heights = {}  # net -> y of its track
@@ -169,6 +172,8 @@ class Router:
         # A quiet net's track reaches the rails of every net that it shields.
         windows += [(low - SHIELD_OFFSET, high + SHIELD_OFFSET) for shielded, quiet in self.shields.items() if quiet == net
                     for low, high in [self._columns(shielded, 0)]]
+        if net in self.reaches:
+            windows.append((self.reaches[net], self.reaches[net]))
         low, high = min(window[0] for window in windows), max(window[1] for window in windows)
         return low - END, max(high + END, high - END + LEAST)
 
@@ -230,8 +235,27 @@ class Router:
             return sum(pin.box.center().y for pin in pins) / len(pins)
 
         rows.sort(key=lambda row: (height(row[1]), row[1]))
+        for below, above, quiet in self.screens:
+            rows = self._screened(rows, below, above, quiet)
         self.heights = {net: self.bottom + PITCH // 2 + index * PITCH for index, row in enumerate(rows) for net in row[1]}
         return len(rows) * PITCH
+
+    @staticmethod
+    def _screened(rows, below, above, quiet):
+        """Rows reordered so that every row of below lies under the quiet net's row and every row of above
+        over it. A moved row goes next to the quiet row, and the others keep their order."""
+        def holds(row, group):
+            return any(net in group for net in row[1])
+
+        for row in rows:
+            if holds(row, below) and holds(row, above):
+                raise RouteError(f"nets {', '.join(row[1])} share a row, so {quiet} cannot lie between them")
+        index = next(index for index, row in enumerate(rows) if quiet in row[1])
+        lower = [row for row in rows[:index] if not holds(row, above)]
+        upper = [row for row in rows[index + 1:] if not holds(row, below)]
+        sunk = [row for row in rows[index + 1:] if holds(row, below)]
+        lifted = [row for row in rows[:index] if holds(row, above)]
+        return lower + sunk + [rows[index]] + lifted + upper
 
     # CHECKS
     def _build_index(self):
@@ -324,6 +348,22 @@ class Router:
         if any(net in pair for pair in self.pairs for net in (first, second)):
             raise RouteError(f"net {first} or {second} is already in a pair")
         self.pairs.append((first, second))
+
+    def reach(self, net, x):
+        """Makes net's track run at least to x, where something beyond the channel joins it."""
+        if net not in self.nets:
+            raise RouteError(f"net {net!r} is unknown to the router, so its track cannot reach x={x}")
+        self.reaches[net] = x
+
+    def screen(self, below, above, quiet="VSS"):
+        """Puts the rows of the nets below under the quiet net's row and the rows of the nets above over
+        it, so that its track lies between the two groups."""
+        for name in list(below) + list(above) + [quiet]:
+            if name not in self.nets:
+                raise RouteError(f"net {name!r} is unknown to the router, so it cannot take part in a screen")
+        if quiet in below or quiet in above or set(below) & set(above):
+            raise RouteError(f"the nets below and above {quiet} must be two separate groups that leave it out")
+        self.screens.append((tuple(below), tuple(above), quiet))
 
     def length(self, net):
         """Routed length of net: its Metal4 verticals and its Metal5 track, along their runs."""
@@ -508,8 +548,9 @@ class Router:
 
         for net in sorted(self.nets, key=lambda net: (self.heights[net], net)):
             y, xs = self.heights[net], columns[net]
-            left = min(xs) - END
-            track = db.Box(left, y - WIDTH // 2, max(max(xs) + END, left + LEAST), y + WIDTH // 2)
+            ends = xs + [self.reaches[net]] if net in self.reaches else xs
+            left = min(ends) - END
+            track = db.Box(left, y - WIDTH // 2, max(max(ends) + END, left + LEAST), y + WIDTH // 2)
             vias = [db.Box(x - R["via_size"] // 2, y - R["via_size"] // 2, x + R["via_size"] // 2, y + R["via_size"] // 2) for x in xs]
             if self._blocker("Metal5", track) or any(self._blocker("Via4", via) for via in vias):
                 raise RouteError(f"track of net {net} at y={y} meets other Metal5 or Via4 in the channel")

@@ -122,6 +122,14 @@ def test_pairs_equal_length_and_mirrored(built):
         assert spans[first][0] + spans[second][1] == pytest.approx(spans[first][1] + spans[second][0], abs=10)
 
 
+def test_vss_track_between_outputs_and_common_mode_rows(built):
+    _, router, _, _ = built
+    quiet = router.heights["VSS"]
+    sensed, outputs = ota.SCREENED
+    assert all(router.heights[net] < quiet for net in sensed)
+    assert all(router.heights[net] > quiet for net in outputs)
+
+
 def test_routing_is_short_free(built):
     _, router, _, _ = built
     assert _spaced(router, router.nets) == []

@@ -113,6 +113,37 @@ def test_nets_apart_share_a_row():
     assert _spaced(router, nets) == []
 
 
+def test_track_reaches_its_exit():
+    tile = _tile("reach")
+    nets = {"A": [_pin(tile, "A", "Metal3", db.Box(0, 0, 1000, 200))],
+            "B": [_pin(tile, "B", "Metal3", db.Box(5000, 0, 6000, 200))]}
+    router = route.Router(tile, CHANNEL)
+    for net, pins in nets.items():
+        router.add(net, pins)
+    router.reach("A", 8000)
+    assert router.plan() == 2 * route.PITCH
+    router.route()
+    assert router.track("A").right >= 8000
+    assert _spaced(router, nets) == []
+    with pytest.raises(route.RouteError, match="unknown to the router"):
+        router.reach("C", 0)
+
+
+def test_screen_puts_the_quiet_row_between():
+    tile = _tile("screen")
+    nets = {net: [_pin(tile, net, "Metal3", db.Box(0, y, 4000, y + 200))]
+            for net, y in (("Q", -2000), ("S", 20000), ("L", 22000), ("M", 24000))}
+    router = route.Router(tile, CHANNEL)
+    for net, pins in nets.items():
+        router.add(net, pins)
+    router.screen(("S", "M"), ("L",), quiet="Q")
+    router.route()
+    assert [net for net in sorted(nets, key=lambda net: router.heights[net])] == ["S", "M", "Q", "L"]
+    assert _spaced(router, nets) == []
+    with pytest.raises(route.RouteError, match="two separate groups"):
+        router.screen(("S",), ("S",), quiet="Q")
+
+
 @pytest.mark.parametrize("gap, routes", [(route.SPACE["Metal4"], True), (route.SPACE["Metal4"] - 5, False)])
 def test_obstacle_at_the_space(gap, routes):
     tile = _tile(f"obstacle_{gap}")

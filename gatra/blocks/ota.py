@@ -113,10 +113,15 @@ RING_CLEARANCE = "0.5u"
 RINGS = {"guard_ntap": "VDD", "guard_ptap": "VSS"}
 SHIELDED = ("INP", "INN")  # from the pair's gates to their Metal5 tracks
 PAIRS = (("INP", "INN"), ("OUTP", "OUTN"), ("O1N", "O1P"))  # routed as mirrors, at equal length
+# The nodes of both common-mode loops take rows under the VSS track and the outputs rows over it, so
+# that VSS screens them. A Metal5 track one or two rows away couples about 0.1 fF/um, and 8.9 fF from
+# OUTN to CMS1 against 1.1 fF from OUTP turned the MDAC's differential output into a common-mode error.
+SCREENED = (("CMS1", "CMG1", "CMS2", "CMG2", "CTAIL", "CD1", "CD2", "VCMFB"), ("OUTP", "OUTN"))
 # Each port leaves the channel on a TopMetal1 strap that rises from its track to the cell's top edge,
 # over the upper rows, where the MDAC takes it. The x is the nearest to the one given here where the
 # TopVia1 pad keeps its space from the other tracks. INP and INN leave mirrored about the pair's middle.
-# OUTP and OUTN are stretched along their tracks to leave on the side of the input that they feed back
+# Every track reaches its port's x in the router's plan, so that its neighbours are known there. The
+# tracks of OUTP and OUTN run across the channel to leave on the side of the input that they feed back
 # to, so that the MDAC's two halves do not cross.
 EXITS = {"OUTN": 3000, "VSS": 8000, "IBIAS": 12000, "INP": 35980, "INN": 55340, "VCMO": 59000, "VDD": 70000,
          "OUTP": 88300}
@@ -226,7 +231,11 @@ def _build(layout, name):
 
 
 def _exits(top, tracks):
-    """A TopVia1 on each port's track, or on a Metal5 stretch of it, and a TopMetal1 strap up to the top edge."""
+    """A TopVia1 on each port's track, or on a Metal5 stretch of it, and a TopMetal1 strap up to the top edge.
+
+    The pad goes where it keeps its space from the neighbouring tracks, as near the port's x as it can,
+    and a TopMetal1 jog takes the strap sideways to exactly that x.
+    """
     rules = kit.RULES
     edge = top.bbox.top
     metal5 = db.Region(top.cell.begin_shapes_rec(kit.layer(top.layout, "Metal5"))).merged()
@@ -241,7 +250,9 @@ def _exits(top, tracks):
         found = None
         for step in range(0, 40000, 50):
             for x in sorted({wanted - step, wanted + step}):
-                if any(abs(x - other) < 2 * half_strap + rules["topmetal1_space"] for other in placed):
+                low, high = min(x, wanted) - half_strap, max(x, wanted) + half_strap
+                if any(low < right + rules["topmetal1_space"] and left < high + rules["topmetal1_space"]
+                       for left, right in placed):
                     continue
                 for y in (centre, centre - 100, centre + 100, centre - 200, centre + 200):
                     pad = db.Region(db.Box(x - half_pad, y - half_pad, x + half_pad, y + half_pad))
@@ -256,13 +267,14 @@ def _exits(top, tracks):
         if not found:
             raise route.RouteError(f"no place on the track of {port} for its TopVia1 pad")
         x, y, pad = found
-        placed.append(x)
+        placed.append((min(x, wanted) - half_strap, max(x, wanted) + half_strap))
         for polygon in pad.merged().each():
             top.shapes("Metal5").insert(polygon)
         cut = rules["topvia1_size"] // 2
         top.box("TopVia1", db.Box(x - cut, y - cut, x + cut, y + cut))
-        top.box("TopMetal1", db.Box(x - half_strap, y - half_strap, x + half_strap, edge))
-        top.add_pin(port, "TopMetal1", db.Box(x - half_strap, edge - 2 * half_strap, x + half_strap, edge))
+        top.box("TopMetal1", db.Box(min(x, wanted) - half_strap, y - half_strap, max(x, wanted) + half_strap, y + half_strap))
+        top.box("TopMetal1", db.Box(wanted - half_strap, y - half_strap, wanted + half_strap, edge))
+        top.add_pin(port, "TopMetal1", db.Box(wanted - half_strap, edge - 2 * half_strap, wanted + half_strap, edge))
 
 
 def _diffusion(tile):
@@ -279,6 +291,9 @@ def _router(top, channel):
         router.shield(net, "VSS")
     for first, second in PAIRS:
         router.pair(first, second)
+    for port, x in EXITS.items():
+        router.reach(port, x)
+    router.screen(*SCREENED, quiet="VSS")
     return router
 
 
