@@ -141,13 +141,13 @@ every coupling capacitor of the net summed, the MIM units themselves left out):
 
 | net | total (fF) | to VSS (fF) | largest other couplings (fF) |
 |---|---|---|---|
-| XP (p summing node) | 100.8 | 44.6 | CB1_P 8.0, CA_P 7.7, CB2_P 7.7, OUTP 6.1, XN 5.0, VCMI 4.0 |
-| XN (n summing node) | 98.8 | 46.1 | CA_N 7.9, CB1_N 7.8, CB2_N 7.7, OUTN 5.8, XP 5.0, VCMI 4.0 |
-| OUTP | 285.9 | 183.7 | OUTN 29.6, VDD 12.0, the OTA's O1N 8.7, CA_P 8.3, P1_K 6.2, XP 6.1 |
-| OUTN | 277.7 | 175.7 | OUTP 29.6, VDD 9.5, the OTA's O1P 9.1 and CMS1 8.9, CA_N 7.4, CB1_N 6.9 |
+| XP (p summing node) | 100.6 | 44.7 | CB1_P 8.0, CA_P 7.7, CB2_P 7.7, OUTP 6.0, XN 5.0, VCMI 4.0 |
+| XN (n summing node) | 98.9 | 46.2 | CA_N 7.9, CB1_N 7.8, CB2_N 7.7, OUTN 5.8, XP 5.0, VCMI 4.0 |
+| OUTP | 289.7 | 182.4 | OUTN 29.6, VDD 12.0, the OTA's O1N 9.0, CA_P 8.3, IBIAS 7.2, P1_K 6.2, XP 6.0 |
+| OUTN | 280.4 | 185.9 | OUTP 29.6, VDD 9.4, the OTA's O1P 9.1, CA_N 7.4, CB1_N 6.9, XN 5.8 |
 
 The couplings of XP and XN to the bottom plates are the arrays' own fringes beside the units, and they
-scale with the capacitors. The 6.1 fF from XP to OUTP adds 2 % to CF (300 fF), and 5.8 fF from XN to
+scale with the capacitors. The 6.0 fF from XP to OUTP adds 2 % to CF (300 fF), and 5.8 fF from XN to
 OUTN does the same on the n side. We have not split each output's 180 fF to VSS by where it lies.
 
 A CB that waits holds its sample on a floating bottom plate for a whole period. Its largest coupling to
@@ -205,36 +205,38 @@ the waveforms through gatra/checks/waveforms.py.
 
 ## Figures
 
-After extraction, from `signoff run signoff/nss_mdac.toml` on the working tree that became commit
-007df1e (build/signoff/nss_mdac/spec; that run was stopped once the settling runs, the five gain
-corners and the first 14 mismatch samples were in). The supply row's figures at 1.2 V are from
-`signoff sim signoff/nss_mdac.toml gain --samples 0 --at vdd=1.2` on the same tree. The speed and
+After extraction, from `.ci/run` on a clean clone of commit b77caee, pinned to six cores
+(build/signoff/nss_mdac/spec/values.csv of its `signoff run signoff/nss_mdac.toml`). The speed and
 accuracy rows run at IBIAS 1.7 uA, the supply row at 2.3 uA and 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|---|
-| settling_error (%FS) | 0.0349 | 0.0252 | 0.1075 | 0.0220 | 0.0256 | at most 0.25 | 0.143 at ss_hot |
-| gain_error (%) | 0.595 | 0.269 | 0.968 | 0.404 | 0.719 | at most 2 | 1.03 at ss_hot |
-| supply_current (uA) | 49.4 | 43.7 | 49.6 | 50.5 | 54.4 | at most 60 | 5.6 at ff_hot |
-| mdac_cm_error (mV), ours | 54.3 | 45.9 | 37.9 | 49.9 | 46.3 | at most 30 | missed at every corner |
-| bootstrap_device_voltage (V), ours | 1.395 | 1.414 | 1.330 | 1.365 | 1.386 | at most 1.65 | 0.236 at ss_cold |
+| settling_error (%FS) | 0.0331 | 0.0221 | 0.0879 | 0.0201 | 0.0112 | at most 0.25 | 0.162 at ss_hot |
+| gain_error (%) | 0.609 | 0.280 | 0.972 | 0.425 | 0.733 | at most 2 | 1.03 at ss_hot |
+| supply_current (uA) | 49.1 | 43.6 | 49.4 | 49.7 | 53.9 | at most 60 | 6.1 at ff_hot |
+| mdac_cm_error (mV), ours | 14.0 | 5.4 | 4.1 | 25.4 | 25.5 | at most 30 | 4.5 at ff_hot |
+| bootstrap_device_voltage (V), ours | 1.395 | 1.413 | 1.331 | 1.365 | 1.387 | at most 1.65 | 0.237 at ss_cold |
 
-gain_error_mc read 0.490 % to 0.710 % over the first 14 of the 40 mismatch samples at tt in that run.
-The area is 48796 um2 (`signoff run`'s area figure), against 50000 um2. DRC, LVS and extraction of the
-MDAC and the OTA passed in the same run.
+gain_error_mc reads 0.444 % to 0.880 % over the 40 mismatch samples at tt (sample 22 the worst), a
+margin of 1.12 points. The area is 48796 um2 (`signoff run`'s area figure), against 50000 um2. DRC, LVS
+and extraction of the MDAC and the OTA passed in the same run.
 
 Against the schematic (the CI run of commit 66f6888), the settling error at ss_hot grew from 0.069 %FS
-to 0.108 %FS and the gain error from 0.856 % to 0.968 %. The input path reads 4.0017 and the DAC path
-3.9762 at tt, against 4.016 and 3.980 on the schematic.
+to 0.088 %FS and the gain error from 0.856 % to 0.972 %. The input path reads a gain of 4.0017 and the
+DAC path 3.9756 at tt, against 4.016 and 3.980 on the schematic.
 
-The output common mode misses our own row at every corner. The error follows the differential output
-(at tt −38.9 mV at +0.60 V and +54.3 mV at −0.61 V, at the amplify ends of the ordinary pass), so one
-output drives the common-mode loops harder than the other. The OTA's own extraction has 8.9 fF from OUTN
-to its first-stage sense node CMS1 against 1.1 fF from OUTP, and that imbalance alone moves CMS1 by
-about 10 mV for a 0.3 V output step. With that one capacitor set to the OUTP side's 1.1 fF in the
-extracted netlist of the tt run, and the deck run again with ngspice alone, the bench read 13.5 mV,
-no longer following the output. The cause is thus in the OTA's routing, which is not mended yet, and
-the row stays in signoff/pending. On the schematic the same bench read 14.75 mV at worst.
+The output common mode missed our row at every corner with the OTA's earlier routing: 54.3 mV at tt
+and 37.9 mV to 49.9 mV at the other corners (`signoff run signoff/nss_mdac.toml` on the working tree
+that became commit 007df1e). The error followed the differential output, because OUTN's Metal5 track
+and its stretch to the port's exit ran 400 nm above the track of the first stage's sense node CMS1 for
+64 um, which gave 8.9 fF from OUTN to CMS1 against 1.1 fF from OUTP. The OTA's router now keeps the
+nodes of both common-mode loops under the VSS track and the outputs over it, and each track reaches its
+port's exit in the router's plan, so the neighbours of the long output tracks are known (doc/ota.md).
+OUTN couples 0.77 fF to CMS1 and OUTP 1.11 fF in the run above. The row is met at every corner, but
+the ff corners keep 25.4 mV and 25.5 mV. In the ff_hot deck of a copy of the same tree, run again with
+ngspice alone, the bench read 25.77 mV with the couplings of OUTP and OUTN to the eight common-mode
+nodes set equal, and 24.85 mV with them removed, so those couplings do not set the ff figure. Its cause
+is not found yet. On the schematic the same bench read 14.75 mV at worst.
 
 ## Second measures
 
@@ -242,8 +244,9 @@ the row stays in signoff/pending. On the schematic the same bench read 14.75 mV 
   ota_loop --schematic --corner tt --samples 0 --at ibias_current=1.7u`), and β = 300/(300 + 1200 + 600
   + 28.5) = 0.141 with the pair's input capacitance at tt, so 1/(Aβ) gives −0.32 %. The OTA alone in
   the same network with ideal switches settles 0.337 % short of FS/2 (ota_step at tt, 1.7 uA). The
-  MDAC's DAC path reads −0.51 %, 0.19 points beyond both. Its input path reads +0.40 %, of the other
-  sign, and we have not found the cause. The row holds the larger of the two.
+  MDAC's DAC path reads −0.51 % on the schematic (the CI run of commit 66f6888), 0.19 points beyond
+  both, and −0.61 % after extraction. Its input path reads +0.40 % on the schematic and +0.04 % after
+  extraction, of the other sign, and we have not found the cause. The row holds the larger of the two.
 - Supply at tt: `python benches/nss_mdac/branches.py` (operating point of the schematic in the reset
   state at tt, IBIAS 2.3 uA, 1.2 V) sums the currents of every branch from VDD and IBIAS to 43.77 uA,
   the same as the OTA's own ota_supply_current at tt (43.77 uA). The gain bench's whole-period average,
@@ -269,22 +272,24 @@ to fail there.
 | dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid |
 | m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs |
 
-A clean-clone run of `.ci/run` on cores 0 and 1 of commit 940481c, which brought the open-drain
-tail_quarter, caught every fault but tail_quarter (cf_doubled at 49.6 % to 50.4 % of gain error, as
-before). Its run of five settling runs, one after another, stopped at the 60-minute time-out of a
-fault's run, since a settling run then took 15 to 18 minutes. With the 1 us long phase of the
-settling bench (benches/nss_mdac/README.md) a run takes about 6 minutes. In a copy of commit e979359
-with the patch, `make ota nss_mdac` built, and `signoff run signoff/nss_mdac.toml --only =spec
---items=settling_error -j 5` failed the row at every corner, from 8.22 %FS at ff_cold to 17.68 %FS at
-ss_hot (12.72 %FS at tt), in 329 s to 349 s a run. signoff/nss_mdac.toml keeps patience = 3 so that
-a loaded machine does not stop that run. The earlier patches of this fault turned the cut units into
-dummies, which shorted IBIAS to VSS through the dummies' strap, or removed only their drain vias,
-which broke LVS and with it the probe names that the settling bench reads.
+In `.ci/run` on a clean clone of commit b77caee (the run under Figures) the faults check caught all
+five: tail_quarter by spec:settling_error at every corner (6.06 %FS to 16.54 %FS, the worst at ss_hot),
+cf_doubled by spec:gain_error at every corner (49.60 % to 50.36 %), m2_bias_short by LVS of nss_mdac
+(xota/bp and xota/casn unmatched), and both unit moves by `make check-centroid`. The faults check took
+1980 s. tail_quarter's five settling runs on the extracted MDAC ran two at a time and took about 25
+minutes after its build.
+
+An earlier clean-clone run on cores 0 and 1 (commit 940481c) stopped tail_quarter's run at the
+60-minute time-out of a fault's run, when a settling run took 15 to 18 minutes with the 5 us long
+phase. signoff/nss_mdac.toml keeps patience = 3 so that a loaded machine does not stop that run. The
+earlier patches of this fault turned the cut units into dummies, which shorted IBIAS to VSS through the
+dummies' strap, or removed only their drain vias, which broke LVS and with it the probe names that the
+settling bench reads.
 
 ## Weaknesses
 
-- The output common mode misses our row after extraction, because the OTA's routing couples OUTN to
-  CMS1 more than OUTP (Figures).
+- The output common mode meets our row with only 4.5 mV of margin at the ff corners, and the cause of
+  their 25 mV is not found (Figures).
 - The settling bench drives the input only to ±FS/4. With periods at ±FS/2, ngspice stopped on a time
   step too small at the P1 edge after the input moved to or from full scale (ff_cold with trapezoidal
   and gear integration, ff_hot and tt with gear). The bootstrap bench reaches full scale on one switch.
@@ -292,7 +297,7 @@ which broke LVS and with it the probe names that the settling bench reads.
   inverted can lie past the instant, so the figure can read up to about 0.09 V low
   (benches/nss_mdac/README.md).
 - The gain bench measures CB1 only, and codes 3, 4 and 5 only. A waiting CB2 still couples 7.8 fF to
-  CA and 5.6 fF to CB1 after extraction, and only the CB1 path is measured.
+  CA and 5.5 fF to CB1 after extraction (the run under Figures), and only the CB1 path is measured.
 - A settling run on the extracted MDAC takes about 6 minutes and a gain run about 2.5 minutes, and
   building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
 - The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.

@@ -28,10 +28,18 @@ The OTA was first sized for 50 fF capacitor units (Cc 218 fF, gm1 84 uS, 29.8 uA
 ## Layout
 
 The cell is 102.2 um x 150.3 um (the bounding box of build/gds/ota.gds; `signoff run signoff/nss_mdac.toml` on commit c5c8810 gives 15354 um2). The six-fold bias mirror now reaches past the right edge of the resistors, which accounts for most of the growth from 13635 um2. The four sense resistors take two thirds of it, and the six MIM caps sit above two of them. The transistors lie in a bias row and a first-stage row below a routing channel, and in three rows above it. Every pin is lifted to a Metal4 column that ends on its net's Metal5 track, so no two nets can meet. The port labels sit on their Metal5 tracks. Each port also leaves the channel on a TopMetal1 strap from a TopVia1 on its track
-up to the cell's top edge, where the MDAC takes it (EXITS in gatra/blocks/ota.py). The pad sits where it
-keeps its space from the neighbouring tracks. VCMO's track is stretched on Metal5 to such a place, and
-OUTP and OUTN are stretched across the channel, so that each leaves on the side of the MDAC half it feeds
-back to.
+up to the cell's top edge, where the MDAC takes it (EXITS in gatra/blocks/ota.py). Each track runs out
+to its port's x in the router's plan, so that the router knows which tracks lie beside the long ones.
+OUTP and OUTN run across the channel, so that each leaves on the side of the MDAC half it feeds back
+to. The pad sits as near the port's x as it can while it keeps its space from the neighbouring tracks,
+and a short TopMetal1 jog takes the strap to exactly that x.
+
+The nodes of both common-mode loops (CMS1, CMG1, CMS2, CMG2, CTAIL, CD1, CD2, VCMFB) take the channel's
+rows under the VSS track, which runs its whole width, and OUTP and OUTN take rows over it. Before that
+rule, OUTN's track and its stretch to the exit ran 400 nm above CMS1's track for 64 um, which coupled
+8.9 fF from OUTN to CMS1 against 1.1 fF from OUTP, and the MDAC's output common mode followed its
+differential output (doc/nss_mdac.md, Figures). A track one or two rows away still couples about
+0.1 fF/um, so only a track in between screens.
 
 The layout is mirror-symmetric about the cell's middle wherever a differential pair of nets is concerned:
 
@@ -44,41 +52,41 @@ Each shield, each ring and the bulk net of every device are records in the GDS, 
 
 ### Wiring capacitance
 
-Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082 (the OTA of commit bdb3681), 50 fF is commit 8f4968a, the last OTA sized for 50 fF units, and now is commit c5c8810.
+Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082 (the OTA of commit bdb3681), 50 fF is commit 8f4968a, the last OTA sized for 50 fF units, and c5c8810 the OTA before its port exits. Now is the OTA's netlist from `.ci/run` on a clean clone of commit b77caee (build/signoff/nss_mdac/netlists/ota.spice, read by the same script), with the exits and the screened rows.
 
-| net | before (fF) | 50 fF (fF) | now (fF) |
-|---|---|---|---|
-| INP | 10.51 | 9.14 | 11.62 |
-| INN | 8.27 | 8.69 | 11.16 |
-| OUTP | 60.13 | 60.05 | 65.44 |
-| OUTN | 70.08 | 54.82 | 63.91 |
-| O1P | 60.69 | 54.61 | 60.17 |
-| O1N | 59.27 | 60.10 | 67.04 |
-| INP - INN | +2.24 | +0.45 | +0.46 |
-| OUTP - OUTN | -9.95 | +5.23 | +1.54 |
-| O1P - O1N | +1.42 | -5.49 | -6.87 |
+| net | before (fF) | 50 fF (fF) | c5c8810 (fF) | now (fF) |
+|---|---|---|---|---|
+| INP | 10.51 | 9.14 | 11.62 | 16.47 |
+| INN | 8.27 | 8.69 | 11.16 | 16.63 |
+| OUTP | 60.13 | 60.05 | 65.44 | 84.81 |
+| OUTN | 70.08 | 54.82 | 63.91 | 87.60 |
+| O1P | 60.69 | 54.61 | 60.17 | 64.39 |
+| O1N | 59.27 | 60.10 | 67.04 | 69.00 |
+| INP - INN | +2.24 | +0.45 | +0.46 | -0.16 |
+| OUTP - OUTN | -9.95 | +5.23 | +1.54 | -2.79 |
+| O1P - O1N | +1.42 | -5.49 | -6.87 | -4.61 |
+
+Since commit c5c8810, which had no port exits yet, the outputs grew by about 20 fF each and the inputs
+by about 5 fF. We have not broken that growth down by shape.
 
 Equal lengths did not give equal capacitance. Most of what is left comes from the tracks that run next to each net's track in the channel, which differ between the two nets of a pair. At commit 8f4968a OUTP picked up 4.3 fF from CTAIL and 3.2 fF more from VDD than OUTN did, and O1N picked up 4.9 fF more from BP and 2.9 fF more from CMG1 than O1P did. The split at commit c5c8810 was not broken down by neighbour.
 
 ## Figures
 
-From `signoff run signoff/nss_mdac.toml` on commit c5c8810, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv, and each run's run.log for ugf_mhz). The rows run at IBIAS 2 uA, and ota_supply_current at IBIAS 2.3 uA and VDD 1.2 V.
+From `.ci/run` on a clean clone of commit b77caee, pinned to six cores, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv of its `signoff run signoff/nss_mdac.toml`, and each run's run.log for ugf_mhz). The rows run at IBIAS 2 uA, and ota_supply_current at IBIAS 2.3 uA and VDD 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | ota_dc_gain (dB) | 67.0 | 69.3 | 60.8 | 69.5 | 63.2 | at least 54 |
-| ota_phase_margin (deg) | 62.8 | 62.8 | 66.3 | 59.7 | 63.4 | at least 45 |
-| ota_cm_phase_margin (deg) | 93.6 | 105.2 | 94.6 | 110.0 | 72.8 | at least 45 |
+| ota_phase_margin (deg) | 61.9 | 61.9 | 65.5 | 58.7 | 62.5 | at least 45 |
+| ota_cm_phase_margin (deg) | 94.0 | 87.0 | 96.0 | 88.6 | 75.7 | at least 45 |
 | ota_cm_error (mV) | 1.5 | 1.7 | 6.8 | 7.1 | 5.1 | at most 30 |
 | ota_supply_current (uA) | 43.8 | 40.2 | 44.3 | 44.1 | 47.4 | at most 52 |
-| ugf_mhz, differential crossing (MHz) | 6.78 | 7.16 | 4.80 | 9.16 | 6.09 | no row |
+| ugf_mhz, differential crossing (MHz) | 6.72 | 7.10 | 4.76 | 9.07 | 6.03 | no row |
 
-ota_dc_gain_mc reads 66.83 dB to 67.22 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (`signoff sim signoff/nss_mdac.toml ota_loop --samples 0`, extracted, on commit c5c8810). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
+ota_dc_gain_mc reads 66.83 dB to 67.22 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (supply_ua in the run.log of each ota_loop corner of the same run). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
 
-With the port exits (`signoff run signoff/nss_mdac.toml` on the working tree that became commit
-007df1e, extracted), the margins moved: ota_phase_margin is worst at 58.9 deg at ff_cold (was 59.66)
-and ota_cm_phase_margin at 65.4 deg at ff_hot (was 72.83). The gain is unchanged at 60.84 dB at ss_hot
-and 66.83 dB to 67.22 dB over the samples, and ota_cm_error is worst at 7.12 mV at ff_cold.
+Against commit c5c8810, before the port exits and the screened rows, the gain, ota_cm_error and the supply are unchanged, ota_phase_margin fell by about 0.9 deg at every corner (worst 58.7 deg at ff_cold, was 59.7), and ota_cm_phase_margin is worst at 75.7 deg at ff_hot (was 72.8) but fell at the cold corners, from 105.2 deg to 87.0 deg at ss_cold and from 110.0 deg to 88.6 deg at ff_cold. With the exits alone (`signoff run signoff/nss_mdac.toml` on the working tree that became commit 007df1e) ota_cm_phase_margin was worst at 65.4 deg at ff_hot.
 
 ### Settling at the slow end
 
@@ -86,7 +94,7 @@ The speed rows of the MDAC run at IBIAS 1.7 uA, and ss_hot is the slowest corner
 
 The second measure is a closed-loop step on the schematic (benches/ota/ota_step.sp): the amplify-phase network of the capacitor table with ideal switches, where the reset releases and the CS bottom plates then step by ±75 mV in 1 ns, so that the output steps by FS/2 (0.6 V differential). `signoff sim signoff/nss_mdac.toml ota_step --schematic --samples 0 --corner ss_hot --at ibias_current=1.7u --at step_sign=1,-1` on commit c5c8810 gives an error of 0.031 %FS at 240 ns after the step, against the value 5 us later, for both signs, which is 7.40 time constants. The step settles to 0.596 V, 0.66 % short of 0.6 V, which is the finite-gain error 1/(1 + Aβ) at 61.8 dB and β = 0.14. The two measures agree within about one time constant, and a factor of 2 in either would show. The single-pole reading leaves out the second pole and the shape of the step, and we did not break the difference down further.
 
-The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0` on commit c5c8810: 60.8 dB at ss_hot, margins 63.4 to 69.2 deg, crossing 5.07 MHz at ss_hot), while the CM margins drop from 97.1 to 111.3 deg on the schematic to 72.8 to 110.0 deg after extraction, mostly from wiring on the sense nodes.
+The schematic gives nearly the same differential figures (`signoff sim signoff/nss_mdac.toml ota_loop --schematic --samples 0` on commit c5c8810: 60.8 dB at ss_hot, margins 63.4 to 69.2 deg, crossing 5.07 MHz at ss_hot), while the CM margins drop from 97.1 to 111.3 deg on the schematic to 72.8 to 110.0 deg after extraction on the same commit, mostly from wiring on the sense nodes (75.7 to 96.0 deg in the run under Figures).
 
 `python benches/ota/headroom.py` prints VDS - VDsat of every device at both output extremes (0.6 V differential) and every corner, on the schematic. At ss_hot the output PMOS and NMOS need 0.376 V of VDsat together, under the 0.40 V budget. The least margin is the cascode on the side whose output is high at ss_hot, at -53 mV: the first-stage stack has about 0.30 V between the tail and the first-stage output there, and the pair and cascode need 0.30 V of VDsat. The gain at ss_hot still meets its row.
 

@@ -43,7 +43,7 @@ The input-path steps come from the waiting CB alone, which holds ±FS/4, while C
 
 The second pass is periods 11 to 20, with periods 13, 15, 18 and 20 stretched, and the transient is 20 × 500 ns + 4 × 750 ns = 13 us. A sequence of odd length gets one period of input 0 and code 4 before its second pass, so that each stretched step uses the same CB as its twin. Without that period, a nine-period sequence gave the DAC step of period 3 an error of 0.26 %FS at tt, all of it an offset between CB1 and CB2 that held flat through a 5 us phase. A settled output further than 10 % of its step from the model's residue stops the post script, since the bench would then not be measuring the step it was meant to.
 
-The long phase was 5 us until the bench's run time set the length of CI. In the waveforms of those 5 us runs on the extracted MDAC (`.ci/run` on a clean clone of commit e64905d), V(settled) read 1 us into the long phase instead of at its end gives a worst settling error of 0.0346 %FS against 0.0349 %FS at tt, and 0.1073 %FS against 0.1075 %FS at ss_hot. Between 1 us and 5 us the output moved by at most 47 uV at tt and by up to about 250 uV at the hot corners, where leakage drifts it by about 50 uV/us. A single pass with the measured periods stretched in place (8 us) was tried as well, on a draft that is not kept, with `signoff sim signoff/nss_mdac.toml settling --samples 0` on the extracted MDAC. Its settling errors read 0.0096 %FS (ff_hot) to 0.1104 %FS (ss_hot), and 0.0366 %FS at tt, but the common-mode error rose from 54.3 mV to 68.5 mV at tt, because the common-mode loops carry a stretched period's state into the next ordinary period. The ordinary pass is therefore kept apart for cm_error_mv.
+The long phase was 5 us until the bench's run time set the length of CI. In the waveforms of those 5 us runs on the extracted MDAC (`.ci/run` on a clean clone of commit e64905d), V(settled) read 1 us into the long phase instead of at its end gives a worst settling error of 0.0346 %FS against 0.0349 %FS at tt, and 0.1073 %FS against 0.1075 %FS at ss_hot. Between 1 us and 5 us the output moved by at most 47 uV at tt and by up to about 250 uV at the hot corners, where leakage drifts it by about 50 uV/us. A single pass with the measured periods stretched in place (8 us) was tried as well, on a draft that is not kept, with `signoff sim signoff/nss_mdac.toml settling --samples 0` on the extracted MDAC. Its settling errors read 0.0096 %FS (ff_hot) to 0.1104 %FS (ss_hot), and 0.0366 %FS at tt, but the common-mode error rose from 54.3 mV to 68.5 mV at tt (with the OTA's earlier routing, doc/nss_mdac.md), because the common-mode loops carry a stretched period's state into the next ordinary period. The ordinary pass is therefore kept apart for cm_error_mv.
 
 The device check covers every pair (G-S, G-D, D-S, D-B, S-B, G-B) of every MOS device in gatra.blocks.bootstrap.DEVICES, in each of the six instances that gatra.blocks.nss_mdac places. The limit is 1.65 V. G-B is not counted at time points where the channel is inverted at both ends, that is with VGS and VGD of at least 0.665 V for an NMOS, or VSG and VDG of at least 0.665 V for a PMOS. That is the largest inversion level that the bootstrap bench reads off the kit at our corners (0.661 V at ss_cold, a threshold with 0.9 V of source-to-bulk bias plus 50 mV), so the exemption holds only where the channel is inverted at every corner. Thick-oxide devices (the bootstrap's protect device) are held to their own 3.3 V by benches/bootstrap/run.py and are left out here.
 
