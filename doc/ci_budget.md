@@ -62,11 +62,26 @@ marked its lock check not applicable there.
 
 ## Two cores
 
+`env -i HOME=$(mktemp -d) PATH=... taskset -c 0,1 bash .ci/run` on a clean clone of commit b77caee,
+at the same time as the six-core run above, passed in 153.3 minutes, against our 60.
+
+| step | minutes |
+|---|---|
+| packages, tools | 0.0 |
+| venv and pip | 0.4 |
+| build | 5.8 |
+| make test | 147.1 |
+
+Inside make test, pytest took 63 s, the bandgap's run 22 minutes (its spec check 1257 s), the nss_mdac
+run 124 minutes (its spec check 4974 s and its faults check 2477 s, every fault caught), and the tiles
+run about a minute. A single bench run took about as long as on six cores (settling 339 s to 368 s,
+gain median 132 s over the samples).
+
 The runs that the rows ask for add up to about 220 CPU-minutes in the spec checks (the sums above,
 with the bandgap), about 75 in the faults check (five builds of the MDAC at 6.5 minutes, five gain runs
 and five settling runs), 6 for the build and 3 for pytest and the tiles. That is about 300
-CPU-minutes, so two cores need at least 150 minutes. The 40 gain samples alone need about 55 minutes
-on two cores, and the specification asks for 40 samples. The short forms that would bring a gain run
+CPU-minutes, so two cores need at least 150 minutes, about what the run above took. The 40 gain
+samples alone need about 55 minutes on two cores, and the specification asks for 40 samples. The short forms that would bring a gain run
 near the budget were tried (benches/nss_mdac/README.md, "Solver and time step"): a 5 ns step with
 trtol=1 cut the schematic runs to 93 s (gain) and 124 s (settling) at tt with figures within a tenth of
 their margins there, but writes fewer points than the post scripts ask for, and a 1 ns step stopped on
