@@ -593,9 +593,11 @@ def test_settling_plan_times_by_hand():
 
 def test_gain_sequence_measures_each_path_after_a_warm_up():
     sequence, residues = sequences.GAIN_SEQUENCE, sequences.GAIN_SEQUENCE.residues()
-    assert len(sequence.codes) == 8
+    assert len(sequence.codes) == 20
     for path, (first, second) in sequences.PATHS.items():
-        assert residues[first - 1] == pytest.approx(-residues[second - 1]) and abs(residues[first - 1]) == pytest.approx(0.6)
+        size = 0.3 if path.startswith("held") else 0.6
+        assert residues[first - 1] == pytest.approx(-residues[second - 1]) and abs(residues[first - 1]) == pytest.approx(size)
+        assert (second - first) % 2 == 0  # the same CB delivers
         for number in (first, second):
             assert sequence.inputs[number - 1] == sequence.inputs[number - 2]
             assert sequence.pairs[number - 1][0] == sequence.pairs[number - 1][1]
@@ -603,11 +605,29 @@ def test_gain_sequence_measures_each_path_after_a_warm_up():
     assert {sequence.inputs[number - 1] for number in sequences.PATHS["dac"]} == {0.0}
 
 
+def test_held_input_repeats_its_residue_at_code_4():
+    sequence, residues = sequences.GAIN_SEQUENCE, sequences.GAIN_SEQUENCE.residues()
+    assert sequences.HELD == pytest.approx(0.075)
+    (cb2_plus, cb2_minus), (cb1_plus, cb1_minus) = sequences.PATHS["held_cb2"], sequences.PATHS["held_cb1"]
+    assert cb2_plus % 2 == 1 and cb1_plus % 2 == 0  # CB2 delivers in odd periods
+    for number, level in ((cb2_plus, 0.075), (cb1_plus, 0.075), (cb2_minus, -0.075), (cb1_minus, -0.075)):
+        held = range(number - 4, number + 1)  # the period and the four before it
+        assert all(sequence.inputs[period - 1] == pytest.approx(level) for period in held)
+        assert all(sequence.pairs[period - 1] == (4, 4) for period in held[1:])
+        assert residues[number - 4:number] == pytest.approx([4 * level] * 4)
+    # five periods at code 4 in both phases end on the two read periods of each block
+    for first, second in ((cb2_plus, cb1_plus), (cb2_minus, cb1_minus)):
+        assert second == first + 1
+        assert all(sequence.pairs[period - 1] == (4, 4) for period in range(second - 4, second + 1))
+
+
 def test_gain_plan_by_hand():
     plan = sequences.gain_plan()
-    assert plan["stop"] == pytest.approx(4e-6)
+    assert plan["stop"] == pytest.approx(10e-6)
     assert [record["t_end"] for record in plan["paths"]["input"]] == pytest.approx([1e-6, 2e-6])
     assert [record["t_end"] for record in plan["paths"]["dac"]] == pytest.approx([3e-6, 4e-6])
+    assert [record["t_end"] for record in plan["paths"]["held_cb2"]] == pytest.approx([6.5e-6, 9.5e-6])
+    assert [record["t_end"] for record in plan["paths"]["held_cb1"]] == pytest.approx([7e-6, 10e-6])
     assert plan["supply"] == pytest.approx({"start": 0.5e-6, "end": 1.5e-6})
 
 
@@ -623,18 +643,20 @@ def test_written_includes_run_in_ngspice(tmp_path, monkeypatch):
     assert record["steps"] == sequences.record(sequences.settling_plan())["steps"]
     assert record["least_points"] == 13000
 
-    # gain.inc at 1.08 V: P1 from the start, P2 of period 3, the input of period 2, and code 5 of
-    # period 6 on units 4 to 8
+    # gain.inc at 1.08 V: P1 from the start, P2 of period 3, the input of periods 2 and 16, code 5
+    # of period 6 on units 4 to 8, and code 4 of period 14
     loads = "\n".join(f"r{node} {node} 0 1meg" for node in pwl.NODES + pwl.INPUTS)
     probes = {"p1_start": ("p1", "0", 1.08), "p2_third": ("p2", "1.375u", 1.08), "inp_second": ("inp", "0.6u", 0.675),
-              "inn_second": ("inn", "0.6u", 0.525), "d7_sixth": ("d7", "2.875u", 1.08),
-              "d2_sixth": ("d2", "2.875u", 0.0)}
+              "inn_second": ("inn", "0.6u", 0.525), "inp_sixteenth": ("inp", "7.6u", 0.5625),
+              "inn_sixteenth": ("inn", "7.6u", 0.6375), "d7_sixth": ("d7", "2.875u", 1.08),
+              "d2_sixth": ("d2", "2.875u", 0.0), "d3_sixth": ("d3", "2.875u", 1.08),
+              "d3_fourteenth": ("d3", "6.875u", 0.0)}
     deck = (f"gain include\n.param vdd=1.08\n.include {tmp_path / 'gain.inc'}\n{loads}\n.control\n"
             "tran 1n $tran_stop\n" + "\n".join(f"meas tran {name} find v({node}) at={time}"
                                                  for name, (node, time, _) in probes.items())
             + "\nlet stop = time[length(time) - 1]\necho \"stop = $&stop\"\n.endc\n.end\n")
     values = spice.figures(spice.run(deck, tmp_path / "run"), list(probes) + ["stop"])
-    assert values == pytest.approx({**{name: value for name, (_, _, value) in probes.items()}, "stop": 4e-6})
+    assert values == pytest.approx({**{name: value for name, (_, _, value) in probes.items()}, "stop": 10e-6})
 
 
 def test_includes_without_the_bootstrap_cell(tmp_path, monkeypatch):

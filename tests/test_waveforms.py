@@ -517,8 +517,8 @@ def test_post_scripts_fail_without_their_files(tmp_path, monkeypatch):
 def test_gain_post_script_prints_the_figures(tmp_path):
     plan = sequences.record(sequences.gain_plan())
     model = sequences.GAIN_SEQUENCE.residues()
-    ends = pwl.amplify_ends(sequences.clocks(8))
-    time = np.union1d(np.linspace(0, 4e-6, 8001), ends)
+    ends = pwl.amplify_ends(sequences.clocks(20))
+    time = np.union1d(np.linspace(0, 10e-6, 20001), ends)
     differential = np.interp(time, ends, [value * 1.01 + 0.02 for value in model])
     outputs(tmp_path / "outputs.txt", time, differential)
     supply_time = np.linspace(0, 1.5e-6, 3001)
@@ -527,6 +527,22 @@ def test_gain_post_script_prints_the_figures(tmp_path):
     assert lines[-2:] == ["error_pct = 1", "idd_ua = 45"]
     # the record on disk says the same
     assert sequences.read_record(write_record(tmp_path, plan), "gain") == plan
+
+
+def test_gain_post_script_reads_the_held_periods(tmp_path):
+    # Each held period reads 3 % low and every other period exactly, so only the held paths err.
+    plan = sequences.record(sequences.gain_plan())
+    model = sequences.GAIN_SEQUENCE.residues()
+    held = {number for path in ("held_cb1", "held_cb2") for number in sequences.PATHS[path]}
+    ends = pwl.amplify_ends(sequences.clocks(20))
+    time = np.union1d(np.linspace(0, 10e-6, 20001), ends)
+    values = [value * (0.97 if number in held else 1) for number, value in enumerate(model, 1)]
+    outputs(tmp_path / "outputs.txt", time, np.interp(time, ends, values))
+    supply_time = np.linspace(0, 1.5e-6, 3001)
+    write_data(tmp_path / "supply.txt", {"time": supply_time, "i(vdd)": np.full(supply_time.shape, -45e-6)})
+    lines = load_post("gain").report(tmp_path, plan)
+    assert lines[-2] == "error_pct = 3"
+    assert "held_cb2 path: gain 3.88000 from periods 13 and 19" in lines
 
 
 def write_record(folder, plan):

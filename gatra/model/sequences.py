@@ -70,12 +70,14 @@ SETTLING = Sequence(inputs=(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2 * STEP, 0.0, -2 * ST
 # GAIN
 # Each path gets +FS/2 and -FS/2 after a period of the same input and code, so H_F sees one value
 # twice: the input path at code 4 in periods 2 and 4, the DAC path at input 0 with codes 5 and 3 in
-# periods 6 and 8. Eight periods is the least that allows. Every measured period is even, so CB1 alone
-# carries the input path and CB2 is never measured, and the DAC path is seen at codes 3 and 5 only.
-GAIN_SEQUENCE = Sequence(inputs=(STEP, STEP, -STEP, -STEP, 0.0, 0.0, 0.0, 0.0),
-                         codes=(4, 4, 4, 4, 5, 5, 3, 3),
-                         measured=(2, 4, 6, 8))
-PATHS = {"input": (2, 4), "dac": (6, 8)}
+# periods 6 and 8. CB1 alone carries that input path. Then FS/16 is held for six periods at code 4,
+# and -FS/16 for six, and the last period of each CB in both blocks is read. A held input repeats
+# its residue, so whatever a reset leaves of one residue in the next enters that gain in full.
+HELD = STEP / 2
+GAIN_SEQUENCE = Sequence(inputs=(STEP, STEP, -STEP, -STEP, 0.0, 0.0, 0.0, 0.0) + (HELD,) * 6 + (-HELD,) * 6,
+                         codes=(4, 4, 4, 4, 5, 5, 3, 3) + (4,) * 12,
+                         measured=(2, 4, 6, 8, 13, 14, 19, 20))
+PATHS = {"input": (2, 4), "dac": (6, 8), "held_cb2": (13, 19), "held_cb1": (14, 20)}
 
 
 def clocks(periods):
@@ -166,8 +168,8 @@ def write(folder):
     measured = ", ".join(map(str, SETTLING.measured))
     benches = (("settling", settling_plan(), f"settling steps of periods {measured}, then again with a "
                                              f"{SETTLED * 1e6:g} us amplify phase", devices, missing),
-               ("gain", gain_plan(), "gain: input path in periods {} and {}, DAC path in {} and {}".format(
-                   *PATHS["input"], *PATHS["dac"]), (), ""))
+               ("gain", gain_plan(), "gain: " + ", ".join(f"{path} in periods {first} and {second}"
+                                                        for path, (first, second) in PATHS.items()), (), ""))
     written = []
     for name, plan, title, probed, reason in benches:
         (folder / f"{name}.inc").write_text(include_text(plan, title, probed, reason))

@@ -61,10 +61,18 @@ Note that the input reaches only ±FS/4 here, so the bootstrapped gates stay abo
 | 6 | 0 | 5 | 5 | −0.6 | DAC path |
 | 7 | 0 | 3 | 5 | 0 | |
 | 8 | 0 | 3 | 3 | +0.6 | DAC path |
+| 9 | +0.075 | 4 | 3 | +0.45 | |
+| 10 to 12 | +0.075 | 4 | 4 | +0.3 | |
+| 13 | +0.075 | 4 | 4 | +0.3 | held, CB2 |
+| 14 | +0.075 | 4 | 4 | +0.3 | held, CB1 |
+| 15 | −0.075 | 4 | 4 | 0 | |
+| 16 to 18 | −0.075 | 4 | 4 | −0.3 | |
+| 19 | −0.075 | 4 | 4 | −0.3 | held, CB2 |
+| 20 | −0.075 | 4 | 4 | −0.3 | held, CB1 |
 
-Each path's gain is the difference of its two residues over the model's difference, times 4, so an offset common to both cancels. Each measured period follows one of the same input and code, so H_F sees one value twice, and eight periods is the least that allows. The bench leaves out CB2, because every measured period is even and CB1 delivers in it, and it sees the DAC path at codes 3 and 5 only. Both are left to the sndr and transitions benches.
+The input and DAC paths take ±FS/2 after a period of the same input and code, so that H_F sees one value twice. Then ±FS/16 is held for six periods at a time, with code 4 in both phases from period 10 on, so that each held period follows at least three periods of its own residue. A part of a residue that a reset leaves in the next one then enters the figure in full, where the changing residues of the first eight periods let only part of it in. Each CB's held gain comes from its last period at +FS/16 and its last at −FS/16 (periods 13 and 19 for CB2, 14 and 20 for CB1). Each gain is the difference of its two residues over the model's difference, times 4, so an offset common to both cancels, and error_pct is the largest of the four errors. The bench sees the DAC path at codes 3, 4 and 5 only, and only CB1 carries the input path at ±FS/2. The other codes are left to the sndr and transitions benches.
 
-After the 4 us transient at 1.7 uA the deck sets IBIAS to 2.3 uA with `alterparam`, resets and runs the same sources for 1.5 us. Period 1 of that run starts from the operating point, so the supply current is averaged over periods 2 and 3, one period of each CB. The second run costs 1.5 us of simulation in every run, the mismatch samples included, but the row names gain.idd_ua, so the figure must come from this bench.
+After the 10 us transient at 1.7 uA the deck sets IBIAS to 2.3 uA with `alterparam`, resets and runs the same sources for 1.5 us. Period 1 of that run starts from the operating point, so the supply current is averaged over periods 2 and 3, one period of each CB. The second run costs 1.5 us of simulation in every run, the mismatch samples included, but the row names gain.idd_ua, so the figure must come from this bench.
 
 ## Solver and time step
 
