@@ -109,17 +109,23 @@ def test_inputs_shielded(built):
 
 
 def test_pairs_equal_length_and_mirrored(built):
-    _, router, _, _ = built
+    tile, router, _, _ = built
     for first, second in ota.PAIRS:
         assert router.length(first) == router.length(second)
-    # The columns of each pair mirror each other, so their Via4 spans do too.
-    spans = {}
+    # The columns of each pair mirror each other about the cell's middle, so their Via4 spans do too,
+    # except the reset gate's, whose O1N and O1P pins lie side by side at the end of the load row.
+    gate = tile.instances["reset"].bbox()
+    columns, spans = {}, {}
     for pair in ota.PAIRS:
         for net in pair:
             xs = [box.center().x for owner, layer, box in router.drawn if owner == net and layer == "Via4"]
+            columns[net] = [x for x in xs if gate.left <= x <= gate.right]
+            xs = [x for x in xs if not gate.left <= x <= gate.right]
             spans[net] = (min(xs), max(xs))
     for first, second in ota.PAIRS:
         assert spans[first][0] + spans[second][1] == pytest.approx(spans[first][1] + spans[second][0], abs=10)
+    assert [len(columns[net]) for net in ("O1N", "O1P")] == [1, 1]
+    assert not any(columns[net] for pair in ota.PAIRS[:2] for net in pair)
 
 
 def test_vss_track_between_outputs_and_common_mode_rows(built):

@@ -66,7 +66,7 @@ einp inp vcm vol='0.05*tanh(1e4*({swing} - (v(outp)-v(outn))))'
 einn inn vcm vol='-0.05*tanh(1e4*({swing} - (v(outp)-v(outn))))'
 cloadp outp 0 100f
 cloadn outn 0 100f
-xota inp inn outp outn vcm ibias vdd 0 ota
+xota inp inn outp outn vcm ibias 0 vdd vdd 0 ota
 .nodeset v(outp)={0.6 + swing / 2} v(outn)={0.6 - swing / 2}
 .control
 op

@@ -11,7 +11,7 @@ vquiet quiet 0 0.6
 ibias vdd ibias {ibias_current}
 
 * OTA
-xota inp_ota inn_ota outp outn vcmo ibias vdd 0 ota
+xota inp_ota inn_ota outp outn vcmo ibias 0 vdd vdd 0 ota
 
 * AMPLIFY-PHASE NETWORK
 csamplep sump quiet {c_sample}

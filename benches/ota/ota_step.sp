@@ -14,7 +14,7 @@ vcm vcm 0 0.6
 ibias vdd ibias {ibias_current}
 
 * OTA
-xota sump sumn outp outn vcmo ibias vdd 0 ota
+xota sump sumn outp outn vcmo ibias 0 vdd vdd 0 ota
 
 * AMPLIFY-PHASE NETWORK
 * The sampled charge sits on CS. At t_reset the reset switches open, and the CS bottom plates

@@ -86,8 +86,8 @@ def _devices():
                 bootstrap.build, {}, dict(IN=source, OUT=f"{capacitor}_{side.upper()}", CK=f"{phase}_K",
                                           CKB=f"{phase}_B", VDD="VDD", VSS="VSS"))
         gate(f"top_{side}", SUMMING, summing, "VCMI", "P1E_K", "P1E_B")
-        # CF is shorted while the top plates are held, so the OTA stays in a closed loop through the reset
-        # instead of saturating, and releases with them.
+        # CF is shorted while the top plates are held, which pins the outputs to VCMI through the reset
+        # instead of letting the OTA saturate, and it opens with them.
         gate(f"cf_{side}", FEEDBACK_RESET, summing, output, "P1E_K", "P1E_B")
 
         # DELIVERY
@@ -107,9 +107,11 @@ def _devices():
                 dict(PLATE=f"D{unit}_{side.upper()}", REFP="VREFP", REFN="VREFN", HIGH=high, LOW=low,
                      VDD="VDD", VSS="VSS"))
 
+    # P1 also closes the OTA's own reset switch across its first-stage outputs, which clears the residue
+    # that its Miller caps still hold while the outputs are pinned.
     gate("short", OUTPUT_SHORT, "OUTP", "OUTN", "P1_K", "P1_B")
     devices["ota"] = (ota.build, {}, dict(INP="XN", INN="XP", OUTP="OUTP", OUTN="OUTN", VCMO="VCMO",
-                                          IBIAS="IBIAS", VDD="VDD", VSS="VSS"))
+                                          IBIAS="IBIAS", RESET="P1_K", RESETB="P1_B", VDD="VDD", VSS="VSS"))
     return devices
 
 

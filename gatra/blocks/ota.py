@@ -11,11 +11,11 @@ import klayout.db as db
 
 from gatra import kit, route
 from gatra.blocks import netlist
-from gatra.primitives import caps, mos, pairs, resistors, rings
+from gatra.primitives import caps, mos, pairs, resistors, rings, switches
 from gatra.tile import Tile, cached
 
 NAME = "ota"
-PORTS = ("INP", "INN", "OUTP", "OUTN", "VCMO", "IBIAS", "VDD", "VSS")
+PORTS = ("INP", "INN", "OUTP", "OUTN", "VCMO", "IBIAS", "RESET", "RESETB", "VDD", "VSS")
 
 # SIZING
 SENSE_LENGTH = "1500u"  # rhigh body of each sense resistor, about 4.9 MOhm at 0.5 um (0.42 um electrical)
@@ -79,6 +79,11 @@ DEVICES = {
     "cb2b": (caps.mim, dict(width=BYPASS, length=BYPASS), dict(PLUS="CMS2", MINUS="OUTN")),
     "cc_a": (caps.mim, MILLER, dict(PLUS="O1N", MINUS="OUTP")),
     "cc_b": (caps.mim, MILLER, dict(PLUS="O1P", MINUS="OUTN")),
+    # The outputs are held in the MDAC's reset while the Miller caps still carry the residue, and the
+    # first stage alone would take microseconds to forget it. Shorting O1N to O1P clears that state
+    # before the summing nodes are released.
+    "reset": (switches.transmission_gate, dict(nwidth="1u", pwidth="2u", length="0.13u", fingers=1),
+              dict(A="O1N", B="O1P", ON="RESET", OFF="RESETB", VDD="VDD", VSS="VSS")),
 }
 
 
@@ -109,14 +114,16 @@ RS1_LEFT = 29670  # puts the heads of rs1 between the columns of cb2a and cc_a
 # head of rs2, and the bias mirror's Metal4 jog keeps off the columns at the centre.
 BIAS_ROW = {3900: ["bias_feed", "cascode_bias"], 16000: ["cm_tail", "sink_ref"], 41950: ["cm_pair"], 52000: ["bias"]}
 UPPER_ROWS = [["load", "cm_mirror", "cm_diode", "icm"], ["driver"], ["sink"]]  # from the channel up, first centred
+RESET_GAP = 4000  # the reset switch right of icm, where its columns clear the resistors' VSS columns
 RING_CLEARANCE = "0.5u"
 RINGS = {"guard_ntap": "VDD", "guard_ptap": "VSS"}
 SHIELDED = ("INP", "INN")  # from the pair's gates to their Metal5 tracks
 PAIRS = (("INP", "INN"), ("OUTP", "OUTN"), ("O1N", "O1P"))  # routed as mirrors, at equal length
-# The nodes of both common-mode loops take rows under the VSS track and the outputs rows over it, so
-# that VSS screens them. A Metal5 track one or two rows away couples about 0.1 fF/um, and 8.9 fF from
-# OUTN to CMS1 against 1.1 fF from OUTP turned the MDAC's differential output into a common-mode error.
-SCREENED = (("CMS1", "CMG1", "CMS2", "CMG2", "CTAIL", "CD1", "CD2", "VCMFB"), ("OUTP", "OUTN"))
+# The nodes of both common-mode loops take rows under the VSS track, and the outputs and the reset
+# phases rows over it, so that VSS screens them. A Metal5 track one or two rows away couples about
+# 0.1 fF/um, and 8.9 fF from OUTN to CMS1 against 1.1 fF from OUTP turned the MDAC's differential
+# output into a common-mode error.
+SCREENED = (("CMS1", "CMG1", "CMS2", "CMG2", "CTAIL", "CD1", "CD2", "VCMFB"), ("OUTP", "OUTN", "RESET", "RESETB"))
 # Each port leaves the channel on a TopMetal1 strap that rises from its track to the cell's top edge,
 # over the upper rows, where the MDAC takes it. The x is the nearest to the one given here where the
 # TopVia1 pad keeps its space from the other tracks. INP and INN leave mirrored about the pair's middle.
@@ -124,7 +131,7 @@ SCREENED = (("CMS1", "CMG1", "CMS2", "CMG2", "CTAIL", "CD1", "CD2", "VCMFB"), ("
 # tracks of OUTP and OUTN run across the channel to leave on the side of the input that they feed back
 # to, so that the MDAC's two halves do not cross.
 EXITS = {"OUTN": 3000, "VSS": 8000, "IBIAS": 12000, "INP": 35980, "INN": 55340, "VCMO": 59000, "VDD": 70000,
-         "OUTP": 88300}
+         "OUTP": 88300, "RESET": 94000, "RESETB": 98000}
 LAYOUT_CHOICES = dict({"pair": {"tap": False}}, **{cap: {"down": "Metal4"} for pair in CAPS.items() for cap in pair})
 
 
@@ -203,7 +210,10 @@ def _build(layout, name):
     upper = []
     for devices in UPPER_ROWS:
         origin = bottom - min(size[device].bottom for device in devices)
-        row(devices, middle - size[devices[0]].width() // 2, origin)
+        right = row(devices, middle - size[devices[0]].width() // 2, origin)
+        if not upper:
+            put("reset", right + RESET_GAP, origin, origin=True)
+            upper.append("reset")
         bottom = origin + max(size[device].top for device in devices) + ROW_GAP
         upper += devices
     rise = _router(top, channel).plan()

@@ -203,7 +203,7 @@ def probe_deck(netlist, mos="mos_tt", res="res_typ", cap="cap_typ", temperature=
         f".temp {temperature}", f".param vdd={vdd}",
         netlist,
         "vdd vdd 0 {vdd}", "vcmo vcmo 0 0.6", "vinput input 0 0.6", "ibias vdd ibias 2u",
-        "xota input input outp outn vcmo ibias vdd 0 ota",
+        "xota input input outp outn vcmo ibias 0 vdd vdd 0 ota",
         ".nodeset v(outp)=0.6 v(outn)=0.6",
         ".control", "op", "print v(outp) v(outn)", *prints, ".endc", ".end", ""])
 

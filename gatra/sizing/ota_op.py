@@ -90,7 +90,7 @@ def deck(netlist, corner, ibias):
         f"vcmo vcmo 0 {COMMON_MODE}",
         f"vinput input 0 {COMMON_MODE}",
         f"ibias vdd ibias {ibias!r}",
-        "xota input input outp outn vcmo ibias vdd_ota 0 ota",
+        "xota input input outp outn vcmo ibias 0 vdd_ota vdd_ota 0 ota",
         f".nodeset v(outp)={COMMON_MODE} v(outn)={COMMON_MODE}",
         ".control",
         "op",

@@ -1,4 +1,4 @@
-.subckt ota INP INN OUTP OUTN VCMO IBIAS VDD VSS
+.subckt ota INP INN OUTP OUTN VCMO IBIAS RESET RESETB VDD VSS
 + a1=100 a2=10 fp1=20k fp2=5meg cin=100f
 + k1=300 rs1=5k fg1=8meg
 + k2=100 focm=100k rs2=20k fg2=20meg voff=10m

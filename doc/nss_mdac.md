@@ -29,9 +29,10 @@ point-symmetric about the array's centre and each pair of units (i, 9 − i) as 
 
 - Phase 1 samples the input onto CA every period and onto CB1 or CB2 in alternate periods (P1A, P1B),
   through bootstrapped NMOS switches (gatra/blocks/bootstrap.py). The summing nodes are held at VCMI and
-  each CF is shorted while P1E is high, so the OTA stays in a closed loop through the reset, and the
-  outputs are shorted together while P1 is high. P1E falls first, so the sampled charge is fixed on the
-  top plates before the input switches open (bottom-plate sampling).
+  each CF is shorted while P1E is high, which pins the outputs to VCMI. While P1 is high the outputs are
+  also shorted together, and the OTA's reset gate shorts its first-stage outputs, so that no part of
+  the last residue is left in the OTA when P1E falls (doc/ota.md). P1E falls first, so the sampled
+  charge is fixed on the top plates before the input switches open (bottom-plate sampling).
 - Phase 2 returns the bottom plates of CA and of the waiting CB (P2A or P2B) to VCM through
   transmission gates, so that CA and CB deliver Vin[n] and Vin[n − 1] together (G·H_F). Each DAC unit's
   bottom plate goes to VREFP through a transmission gate or to VREFN through an NMOS, as its line asks,
@@ -46,6 +47,7 @@ point-symmetric about the array's centre and each pair of units (i, 9 − i) as 
 | summing node to VCMI | 6u / 12u | 2 |
 | across CF | 2u / 4u | 2 |
 | outputs together | 2u / 4u | 1 |
+| the OTA's first-stage outputs together (inside the OTA) | 1u / 2u | 1 |
 | DAC unit to VREFP | 1u / 2u | 16 |
 | DAC unit to VREFN | 1u NMOS | 16 |
 | clock inverters, first / second | 0.5u / 1u, 1u / 2u | 15 lines |
@@ -199,8 +201,10 @@ the waveforms through gatra/checks/waveforms.py.
   terminal-pair voltage of every thin-oxide device in the six bootstrap circuits (our row
   bootstrap_device_voltage, 1.65 V). The input reaches only ±FS/4 here (below).
 - gain, at IBIAS 1.7 uA: ±FS/8 inputs at code 4 and codes 5 and 3 at zero input, each read after a
-  warm-up period. error_pct is the larger of the two paths' errors against 4, each taken from the
-  difference of two residues so that offsets cancel. A second, short transient at IBIAS 2.3 uA gives
+  warm-up period, then ±FS/16 held for six periods at code 4, read in the last period of each CB.
+  A held input repeats its residue, so the held periods carry whatever one residue leaves in the next.
+  error_pct is the largest of the four errors against 4 (input path, DAC path, held CB1 and held CB2),
+  each taken from the difference of two residues so that offsets cancel. A second, short transient at IBIAS 2.3 uA gives
   idd_ua, the VDD source's current averaged over two whole periods, clock drivers and IBIAS included.
 
 ## Figures
@@ -296,8 +300,7 @@ settling bench reads.
 - device_vmax_v is read at the sampled time points, and the first point after a channel stops being
   inverted can lie past the instant, so the figure can read up to about 0.09 V low
   (benches/nss_mdac/README.md).
-- The gain bench measures CB1 only, and codes 3, 4 and 5 only. A waiting CB2 still couples 7.8 fF to
-  CA and 5.5 fF to CB1 after extraction (the run under Figures), and only the CB1 path is measured.
+- The gain bench measures codes 3, 4 and 5 only, and CB2 only with the held input.
 - A settling run on the extracted MDAC takes about 6 minutes and a gain run about 2.5 minutes, and
   building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
 - The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.

@@ -10,6 +10,7 @@ The OTA is a two-stage Miller amplifier. The first stage is a half-telescopic NM
 | OUTP, OUTN | out | outputs, common mode set to VCMO |
 | VCMO | in | output common-mode reference, 0.6 V |
 | IBIAS | in | 2 uA sunk into an NMOS diode |
+| RESET, RESETB | in | reset phase and its complement; the MDAC drives them from P1 |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 ## Circuit
@@ -19,6 +20,7 @@ The OTA is a two-stage Miller amplifier. The first stage is a half-telescopic NM
 - Second stage: PMOS drivers 12u/1u, twice the load, so 11 uA per side by ratio. NMOS loads 10u/1u take their gates from vcmfb.
 - Output common mode: the outputs are sensed by two more rhigh resistors (midpoint cms2). A small NMOS pair compares cms2 with VCMO, and its current is mirrored into the diode at vcmfb, together with the trim current Icm from a 1u/3u PMOS on the bias line (a third of the 1 uA reference's W/L). The NMOS loads mirror that diode ten times.
 - Each sense resistor is 1500 um of rhigh at 0.5 um (1360 ohm/sq over the 0.42 um electrical width gives 4.9 MOhm), in 30 segments, bypassed by an 8u x 8u cap_cmim (1.5 fF/um2 gives 96 fF plus the perimeter). The Miller caps are 12u x 18u (about 326 fF), with the bottom plate on the output. They keep the 12 um width of the earlier 12u x 12u caps, so that the columns of the routing above them stay where they were.
+- A transmission gate (NMOS 1u, PMOS 2u, L 0.13 um) shorts O1N to O1P while RESET is high. In the MDAC's reset the outputs are pinned to VCMI while each Miller cap still holds the last residue, and the first stage lets that charge go slowly. The second stage then drives a differential current through the reset switches, and the voltage that this leaves on the summing nodes and across CF when P1E falls is carried into the next residue. With FS/16 held at the MDAC's input, on the schematic at tt, O1N − O1P was still 36 mV when P1E fell without the gate and under 0.01 mV with it (a scratch deck of the gain bench, not kept). The loop and step benches hold the gate open.
 - A small rppd sits in each CM loop between the sense midpoint and the gates it drives (rs1, 5 kOhm, cms1 to cmg1; rs2, 20 kOhm, cms2 to cmg2). It puts its pole above 1 GHz and gives the loop bench a branch whose current it can read, so that both CM loops can be probed on the extracted netlist.
 
 ### Sizing for 75 fF units
@@ -35,7 +37,7 @@ to. The pad sits as near the port's x as it can while it keeps its space from th
 and a short TopMetal1 jog takes the strap to exactly that x.
 
 The nodes of both common-mode loops (CMS1, CMG1, CMS2, CMG2, CTAIL, CD1, CD2, VCMFB) take the channel's
-rows under the VSS track, which runs its whole width, and OUTP and OUTN take rows over it. Before that
+rows under the VSS track, which runs its whole width, and OUTP, OUTN, RESET and RESETB take rows over it. Before that
 rule, OUTN's track and its stretch to the exit ran 400 nm above CMS1's track for 64 um, which coupled
 8.9 fF from OUTN to CMS1 against 1.1 fF from OUTP, and the MDAC's output common mode followed its
 differential output (doc/nss_mdac.md, Figures). A track one or two rows away still couples about
@@ -44,8 +46,8 @@ differential output (doc/nss_mdac.md, Figures). A track one or two rows away sti
 The layout is mirror-symmetric about the cell's middle wherever a differential pair of nets is concerned:
 
 - The input pair is centred in the first-stage row, with the cascodes on either side. It sits in an n-well ring tied to VDD inside a substrate ring tied to VSS (gatra.primitives.rings.double_guard), and both rings are recorded in the GDS.
-- Above the channel, the PMOS load, the PMOS drivers and the NMOS sinks each have a row of their own and are centred on the middle. The common-mode amplifier's PMOS devices sit to the right of the load.
-- The router gives the second net of each pair (INN, OUTN, O1P) the mirror image of the first net's column at every pin, and then lengthens the shorter track until both nets have the same routed length to the nanometre. INP and INN share one row, next to the pair.
+- Above the channel, the PMOS load, the PMOS drivers and the NMOS sinks each have a row of their own and are centred on the middle. The common-mode amplifier's PMOS devices sit to the right of the load, and the reset gate at the right end of that row, next to the exits of RESET and RESETB.
+- The router gives the second net of each pair (INN, OUTN, O1P) the mirror image of the first net's column at every pin, and then lengthens the shorter track until both nets have the same routed length to the nanometre. INP and INN share one row, next to the pair. The reset gate is the exception: its O1N and O1P pins lie side by side, so both tracks run on to the right end of the load row and take their columns there wherever they are free.
 - INP and INN are shielded from the pair's gate tracks to their Metal5 tracks: a VSS rail on Metal4 runs on each side of the Metal4 column, a cap closes each end, the rails meet the VSS track through Via4, and a VSS plate on Metal3 lies under the column where it crosses the two ring sides.
 
 Each shield, each ring and the bulk net of every device are records in the GDS, which `make check-rings` holds to the drawing.

@@ -46,7 +46,7 @@ The phase is unwrapped from 1 Hz. Every unity crossing counts and the smallest m
 
 ## Requirements on the cell
 
-- Ports in the order INP INN OUTP OUTN VCMO IBIAS VDD VSS.
+- Ports in the order INP INN OUTP OUTN VCMO IBIAS RESET RESETB VDD VSS. The benches hold RESET at 0 and RESETB at VDD, so the cell's reset switch stays open.
 - Nets cms1, cmg1, cms2 and cmg2 inside the cell, with only RS1 and RS2 between each pair and only gates on cmg1 and cmg2.
 - The AC runs must land in plots ac1 to ac6, which is the case when the deck's own control block is the only one that runs analyses.
 
