@@ -166,3 +166,7 @@ These came up in our own runs and tests, not in a review of the plan.
      - The centroid test read each group from the members that carry its record. With the record deleted from one instance of the OTA's input pair, it reported group A as 3705 nm off its axis with 1 member, so it caught that case only because the remaining member lay off the axis. A member on the axis could lose its record unseen, and an instance that gained a record went unseen too.
      - Each group's axis record in the GDS declares its member count (``gatra_axis=GROUP AXIS POSITION LAYER COUNT``), and ``make check-centroid`` fails when the drawing holds more or fewer members than declared. A record without a count, or with a count that is not a positive whole number, fails as garbled. The instance records already name the members, so the cell record holds only their number.
      - tests/test_centroid.py, with a lost record of an on-axis member, one member too many, unequal counts in both orders and garbled counts. A probe that dropped or added each single group record in every GDS of ``make check-centroid`` (1081 edits) gave 1063 count failures and 18 errors for a group left with no member, and no pass.
+   * - L9
+     - Held at ±FS/16, the extracted stage read up to 3.45 % low: each reset left about 2 % of the residue in the OTA.
+     - A P1 gate shorts the OTA's first-stage outputs.
+     - The gain bench's held periods.

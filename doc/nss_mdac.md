@@ -143,10 +143,10 @@ every coupling capacitor of the net summed, the MIM units themselves left out):
 
 | net | total (fF) | to VSS (fF) | largest other couplings (fF) |
 |---|---|---|---|
-| XP (p summing node) | 100.6 | 44.7 | CB1_P 8.0, CA_P 7.7, CB2_P 7.7, OUTP 6.0, XN 5.0, VCMI 4.0 |
-| XN (n summing node) | 98.9 | 46.2 | CA_N 7.9, CB1_N 7.8, CB2_N 7.7, OUTN 5.8, XP 5.0, VCMI 4.0 |
-| OUTP | 289.7 | 182.4 | OUTN 29.6, VDD 12.0, the OTA's O1N 9.0, CA_P 8.3, IBIAS 7.2, P1_K 6.2, XP 6.0 |
-| OUTN | 280.4 | 185.9 | OUTP 29.6, VDD 9.4, the OTA's O1P 9.1, CA_N 7.4, CB1_N 6.9, XN 5.8 |
+| XP (p summing node) | 100.7 | 44.7 | CB1_P 8.0, CA_P 7.7, CB2_P 7.7, OUTP 6.0, XN 5.0, VCMI 4.0 |
+| XN (n summing node) | 98.8 | 46.2 | CA_N 7.9, CB1_N 7.8, CB2_N 7.7, OUTN 5.8, XP 5.0, VCMI 4.0 |
+| OUTP | 288.5 | 182.6 | OUTN 29.6, VDD 12.1, the OTA's O1N 10.2, CA_P 8.3, the OTA's CASN 7.4, XP 6.0, CB1_P 5.8, P1_K 4.2 |
+| OUTN | 276.0 | 175.3 | OUTP 29.6, VDD 9.5, the OTA's O1P 9.2, CA_N 7.4, CB1_N 6.9, XN 5.8, the OTA's TAIL 5.8 |
 
 The couplings of XP and XN to the bottom plates are the arrays' own fringes beside the units, and they
 scale with the capacitors. The 6.0 fF from XP to OUTP adds 2 % to CF (300 fF), and 5.8 fF from XN to
@@ -209,25 +209,40 @@ the waveforms through gatra/checks/waveforms.py.
 
 ## Figures
 
-After extraction, from `.ci/run` on a clean clone of commit b77caee, pinned to six cores
+After extraction, from `.ci/run` on a clean clone of commit f87a0de, pinned to seven cores
 (build/signoff/nss_mdac/spec/values.csv of its `signoff run signoff/nss_mdac.toml`). The speed and
 accuracy rows run at IBIAS 1.7 uA, the supply row at 2.3 uA and 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | least margin |
 |---|---|---|---|---|---|---|---|
-| settling_error (%FS) | 0.0331 | 0.0221 | 0.0879 | 0.0201 | 0.0112 | at most 0.25 | 0.162 at ss_hot |
-| gain_error (%) | 0.609 | 0.280 | 0.972 | 0.425 | 0.733 | at most 2 | 1.03 at ss_hot |
-| supply_current (uA) | 49.1 | 43.6 | 49.4 | 49.7 | 53.9 | at most 60 | 6.1 at ff_hot |
-| mdac_cm_error (mV), ours | 14.0 | 5.4 | 4.1 | 25.4 | 25.5 | at most 30 | 4.5 at ff_hot |
-| bootstrap_device_voltage (V), ours | 1.395 | 1.413 | 1.331 | 1.365 | 1.387 | at most 1.65 | 0.237 at ss_cold |
+| settling_error (%FS) | 0.0212 | 0.0178 | 0.0817 | 0.0109 | 0.0182 | at most 0.25 | 0.168 at ss_hot |
+| gain_error (%) | 1.430 | 1.299 | 1.730 | 1.455 | 1.830 | at most 2 | 0.170 at ff_hot |
+| supply_current (uA) | 46.1 | 42.4 | 46.7 | 46.4 | 50.6 | at most 60 | 9.4 at ff_hot |
+| mdac_cm_error (mV), ours | 13.7 | 5.1 | 5.6 | 25.3 | 23.8 | at most 30 | 4.7 at ff_cold |
+| bootstrap_device_voltage (V), ours | 1.316 | 1.544 | 1.310 | 1.413 | 1.413 | at most 1.65 | 0.106 at ss_cold |
 
-gain_error_mc reads 0.444 % to 0.880 % over the 40 mismatch samples at tt (sample 22 the worst), a
-margin of 1.12 points. The area is 48796 um2 (`signoff run`'s area figure), against 50000 um2. DRC, LVS
+gain_error_mc reads 1.357 % to 1.573 % over the 40 mismatch samples at tt (sample 5 the worst), a
+margin of 0.427 points. The area is 48796 um2 (`signoff run`'s area figure), against 50000 um2. DRC, LVS
 and extraction of the MDAC and the OTA passed in the same run.
 
-Against the schematic (the CI run of commit 66f6888), the settling error at ss_hot grew from 0.069 %FS
-to 0.088 %FS and the gain error from 0.856 % to 0.972 %. The input path reads a gain of 4.0017 and the
-DAC path 3.9756 at tt, against 4.016 and 3.980 on the schematic.
+The gain of each path in the same run (post.log of each gain run):
+
+| corner | input path | DAC path | held, CB2 | held, CB1 |
+|---|---|---|---|---|
+| tt | 4.0089 | 3.9895 | 3.9428 | 3.9886 |
+| ss_cold | 4.0111 | 3.9928 | 3.9480 | 3.9908 |
+| ss_hot | 3.9994 | 3.9783 | 3.9308 | 3.9744 |
+| ff_cold | 4.0071 | 3.9921 | 3.9418 | 3.9899 |
+| ff_hot | 3.9871 | 3.9768 | 3.9268 | 3.9748 |
+
+The held periods of CB2 set the row at every corner, about 1.1 points below those of CB1. In the
+extracted netlist the waiting CB1's bottom plates couple 5.78 fF to OUTP and 6.87 fF to OUTN, and the
+waiting CB2's less than 1.7 fF. A waiting CB floats beside the summing node through the amplify phase,
+so that coupling adds to CF while CB2 delivers and CB1 waits. We take this to be the cause, but have not
+tried the stage without those couplings. Just before P1E falls in the held periods of the gain deck at
+tt, XP − XN is 0.001 mV and CF holds 0.004 mV (that deck with the summing nodes written out, run with
+ngspice alone on the netlist of the same tree), so the reset carries nothing of the last residue into
+the next.
 
 The output common mode missed our row at every corner with the OTA's earlier routing: 54.3 mV at tt
 and 37.9 mV to 49.9 mV at the other corners (`signoff run signoff/nss_mdac.toml` on the working tree
@@ -237,29 +252,34 @@ and its stretch to the port's exit ran 400 nm above the track of the first stage
 nodes of both common-mode loops under the VSS track and the outputs over it, and each track reaches its
 port's exit in the router's plan, so the neighbours of the long output tracks are known (doc/ota.md).
 OUTN couples 0.77 fF to CMS1 and OUTP 1.11 fF in the run above. The row is met at every corner, but
-the ff corners keep 25.4 mV and 25.5 mV. In the ff_hot deck of a copy of the same tree, run again with
-ngspice alone, the bench read 25.77 mV with the couplings of OUTP and OUTN to the eight common-mode
-nodes set equal, and 24.85 mV with them removed, so those couplings do not set the ff figure. Its cause
-is not found yet. On the schematic the same bench read 14.75 mV at worst.
+the ff corners keep 25.3 mV and 23.8 mV, both at the first amplify end (0.5 us), whose residue is
+zero. In the ff_hot deck of commit b77caee, which read 25.5 mV, run again with ngspice
+alone, the bench read 25.77 mV with the couplings of OUTP and OUTN to the eight common-mode nodes set
+equal, and 24.85 mV with them removed, so those couplings do not set the ff figure. Its cause is not
+found yet. On the schematic the same bench read 14.75 mV at worst.
+
+The P1_K line also drives the OTA's reset gate now, and in the extracted netlist it couples 1.40 fF to
+the OTA's VCMFB node through the MDAC's own wiring. We have not traced where.
 
 ## Second measures
 
 - Gain at tt: the OTA's open-loop gain at IBIAS 1.7 uA is 66.9 dB (`signoff sim signoff/nss_mdac.toml
   ota_loop --schematic --corner tt --samples 0 --at ibias_current=1.7u`), and β = 300/(300 + 1200 + 600
   + 28.5) = 0.141 with the pair's input capacitance at tt, so 1/(Aβ) gives −0.32 %. The OTA alone in
-  the same network with ideal switches settles 0.337 % short of FS/2 (ota_step at tt, 1.7 uA). The
-  MDAC's DAC path reads −0.51 % on the schematic (the CI run of commit 66f6888), 0.19 points beyond
-  both, and −0.61 % after extraction. Its input path reads +0.40 % on the schematic and +0.04 % after
-  extraction, of the other sign, and we have not found the cause. The row holds the larger of the two.
+  the same network with ideal switches settles 0.337 % short of FS/2 (ota_step at tt, 1.7 uA). After
+  extraction the held periods of CB1 read −0.28 % at tt (the run under Figures), within 0.04 points of
+  both. The DAC path reads −0.26 %, the held periods of CB2 −1.43 % (Figures, above), and the input
+  path +0.22 %, of the other sign. We have not found the cause of the input path's sign.
 - Supply at tt: `python benches/nss_mdac/branches.py` (operating point of the schematic in the reset
   state at tt, IBIAS 2.3 uA, 1.2 V) sums the currents of every branch from VDD and IBIAS to 43.77 uA,
   the same as the OTA's own ota_supply_current at tt (43.77 uA). The gain bench's whole-period average,
-  48.77 uA, is 5.00 uA more, which is what the clock drivers, switches and bootstrap circuits draw on
+  46.06 uA, is 2.29 uA more, which is what the clock drivers, switches and bootstrap circuits draw on
   their edges; about 1.2 pF switched from 1.2 V at 2 MHz would be 2.9 uA.
 - Settling at ss_hot: the OTA alone settles its FS/2 step to 0.031 %FS in 240 ns with ideal switches,
-  7.40 time constants (doc/ota.md). The MDAC's worst step at ss_hot reaches 0.0687 %FS, 6.59 time
-  constants of its FS/2 step, so the switches, their parasitics and the clock edges cost about 0.8 of a
-  time constant. A factor of 2 in the time constant would show as a factor of about 20 in the error.
+  7.40 time constants (doc/ota.md). The MDAC's worst step at ss_hot reaches 0.0817 %FS (the run under
+  Figures), 6.42 time constants of its FS/2 step, so the switches, their parasitics and the clock edges
+  cost about 1.0 of a time constant. A factor of 2 in the time constant would show as a factor of about
+  20 in the error.
 
 ## Faults
 
@@ -276,12 +296,11 @@ to fail there.
 | dac_units_swapped | D3 and D4 trade places in the MDAC's arrays | make nss_mdac | make check-centroid |
 | m2_bias_short | a Metal2 bar from BP to CASN in the OTA's generator | make ota nss_mdac | lvs |
 
-In `.ci/run` on a clean clone of commit b77caee (the run under Figures) the faults check caught all
-five: tail_quarter by spec:settling_error at every corner (6.06 %FS to 16.54 %FS, the worst at ss_hot),
-cf_doubled by spec:gain_error at every corner (49.60 % to 50.36 %), m2_bias_short by LVS of nss_mdac
-(xota/bp and xota/casn unmatched), and both unit moves by `make check-centroid`. The faults check took
-1980 s. tail_quarter's five settling runs on the extracted MDAC ran two at a time and took about 25
-minutes after its build.
+In `.ci/run` on a clean clone of commit f87a0de (the run under Figures) the faults check caught all
+five: tail_quarter by spec:settling_error at every corner (5.41 %FS to 13.14 %FS, the worst at ss_hot),
+cf_doubled by spec:gain_error at every corner (62.53 % to 63.16 %, the held periods included),
+m2_bias_short by LVS of nss_mdac (xota/bp and xota/casn unmatched), and both unit moves by
+`make check-centroid`. The faults check took 1652 s.
 
 An earlier clean-clone run on cores 0 and 1 (commit 940481c) stopped tail_quarter's run at the
 60-minute time-out of a fault's run, when a settling run took 15 to 18 minutes with the 5 us long
@@ -292,8 +311,15 @@ settling bench reads.
 
 ## Weaknesses
 
-- The output common mode meets our row with only 4.5 mV of margin at the ff corners, and the cause of
-  their 25 mV is not found (Figures).
+- The output common mode meets our row with only 4.7 mV of margin at ff_cold, and the cause of the ff
+  corners' 24 mV to 25 mV is not found (Figures).
+- The gain row keeps 0.17 points of margin at ff_hot. The held periods of CB2 set it at every corner,
+  about 1.1 points below CB1, which we put down to the waiting CB1's coupling to the outputs without
+  having tried the stage without it (Figures).
+- bootstrap_device_voltage reads 1.544 V at ss_cold (a sense device's gate to bulk, 1.4 ns after P1
+  rises), against 1.413 V in the CI run of commit b77caee, before the OTA's reset gate. The P1_K line
+  now also carries that gate and its wire, 53.5 fF of wiring against 48.1 fF in the extracted netlist of
+  commit fe912cc, which slows its edges, but we have not shown that this is the cause.
 - The settling bench drives the input only to ±FS/4. With periods at ±FS/2, ngspice stopped on a time
   step too small at the P1 edge after the input moved to or from full scale (ff_cold with trapezoidal
   and gear integration, ff_hot and tt with gear). The bootstrap bench reaches full scale on one switch.
@@ -301,7 +327,7 @@ settling bench reads.
   inverted can lie past the instant, so the figure can read up to about 0.09 V low
   (benches/nss_mdac/README.md).
 - The gain bench measures codes 3, 4 and 5 only, and CB2 only with the held input.
-- A settling run on the extracted MDAC takes about 6 minutes and a gain run about 2.5 minutes, and
+- A settling run on the extracted MDAC takes about 4 minutes and a gain run about 4 minutes, and
   building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
 - The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.
 - The bootstrapped switch's boosted gate runs 24.7 um of wire inside the cell, and we have not measured

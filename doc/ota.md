@@ -54,19 +54,19 @@ Each shield, each ring and the bulk net of every device are records in the GDS, 
 
 ### Wiring capacitance
 
-Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082 (the OTA of commit bdb3681), 50 fF is commit 8f4968a, the last OTA sized for 50 fF units, and c5c8810 the OTA before its port exits. Now is the OTA's netlist from `.ci/run` on a clean clone of commit b77caee (build/signoff/nss_mdac/netlists/ota.spice, read by the same script), with the exits and the screened rows.
+Extracted wiring capacitance of the six differential nets, summed over the netlist's Cw elements (`signoff extract signoff/nss_mdac.toml ota`, then `python benches/ota/wiring.py`). Before is commit fb41082 (the OTA of commit bdb3681), 50 fF is commit 8f4968a, the last OTA sized for 50 fF units, and c5c8810 the OTA before its port exits. b77caee is the OTA's netlist from `.ci/run` on a clean clone of that commit (build/signoff/nss_mdac/netlists/ota.spice, read by the same script), with the exits and the screened rows, and now is the same from the CI run of commit f87a0de, with the reset gate.
 
-| net | before (fF) | 50 fF (fF) | c5c8810 (fF) | now (fF) |
-|---|---|---|---|---|
-| INP | 10.51 | 9.14 | 11.62 | 16.47 |
-| INN | 8.27 | 8.69 | 11.16 | 16.63 |
-| OUTP | 60.13 | 60.05 | 65.44 | 84.81 |
-| OUTN | 70.08 | 54.82 | 63.91 | 87.60 |
-| O1P | 60.69 | 54.61 | 60.17 | 64.39 |
-| O1N | 59.27 | 60.10 | 67.04 | 69.00 |
-| INP - INN | +2.24 | +0.45 | +0.46 | -0.16 |
-| OUTP - OUTN | -9.95 | +5.23 | +1.54 | -2.79 |
-| O1P - O1N | +1.42 | -5.49 | -6.87 | -4.61 |
+| net | before (fF) | 50 fF (fF) | c5c8810 (fF) | b77caee (fF) | now (fF) |
+|---|---|---|---|---|---|
+| INP | 10.51 | 9.14 | 11.62 | 16.47 | 16.48 |
+| INN | 8.27 | 8.69 | 11.16 | 16.63 | 16.68 |
+| OUTP | 60.13 | 60.05 | 65.44 | 84.81 | 85.72 |
+| OUTN | 70.08 | 54.82 | 63.91 | 87.60 | 82.99 |
+| O1P | 60.69 | 54.61 | 60.17 | 64.39 | 86.77 |
+| O1N | 59.27 | 60.10 | 67.04 | 69.00 | 82.96 |
+| INP - INN | +2.24 | +0.45 | +0.46 | -0.16 | -0.20 |
+| OUTP - OUTN | -9.95 | +5.23 | +1.54 | -2.79 | +2.73 |
+| O1P - O1N | +1.42 | -5.49 | -6.87 | -4.61 | +3.81 |
 
 Since commit c5c8810, which had no port exits yet, the outputs grew by about 20 fF each and the inputs
 by about 5 fF. We have not broken that growth down by shape.
@@ -75,20 +75,20 @@ Equal lengths did not give equal capacitance. Most of what is left comes from th
 
 ## Figures
 
-From `.ci/run` on a clean clone of commit b77caee, pinned to six cores, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv of its `signoff run signoff/nss_mdac.toml`, and each run's run.log for ugf_mhz). The rows run at IBIAS 2 uA, and ota_supply_current at IBIAS 2.3 uA and VDD 1.2 V.
+From `.ci/run` on a clean clone of commit f87a0de, pinned to seven cores, on the extracted netlist (build/signoff/nss_mdac/spec/values.csv of its `signoff run signoff/nss_mdac.toml`, and each run's run.log for ugf_mhz). The rows run at IBIAS 2 uA, and ota_supply_current at IBIAS 2.3 uA and VDD 1.2 V.
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | ota_dc_gain (dB) | 67.0 | 69.3 | 60.8 | 69.5 | 63.2 | at least 54 |
-| ota_phase_margin (deg) | 61.9 | 61.9 | 65.5 | 58.7 | 62.5 | at least 45 |
-| ota_cm_phase_margin (deg) | 94.0 | 87.0 | 96.0 | 88.6 | 75.7 | at least 45 |
+| ota_phase_margin (deg) | 61.2 | 61.2 | 64.8 | 57.9 | 61.7 | at least 45 |
+| ota_cm_phase_margin (deg) | 95.3 | 88.1 | 96.4 | 90.2 | 75.2 | at least 45 |
 | ota_cm_error (mV) | 1.5 | 1.7 | 6.8 | 7.1 | 5.1 | at most 30 |
 | ota_supply_current (uA) | 43.8 | 40.2 | 44.3 | 44.1 | 47.4 | at most 52 |
-| ugf_mhz, differential crossing (MHz) | 6.72 | 7.10 | 4.76 | 9.07 | 6.03 | no row |
+| ugf_mhz, differential crossing (MHz) | 6.64 | 7.02 | 4.71 | 8.95 | 5.95 | no row |
 
-ota_dc_gain_mc reads 66.83 dB to 67.22 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (supply_ua in the run.log of each ota_loop corner of the same run). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
+ota_dc_gain_mc reads 66.88 dB to 67.16 dB over the 40 mismatch samples at tt (the same run). The supply current at IBIAS 2 uA and the corner's own VDD is 38.3 uA at tt and 41.8 uA at ff_hot (supply_ua in the run.log of each ota_loop corner of the same run). ota_supply_current is a row of our own: the MDAC's supply_current row allows 60 uA at 2.3 uA and 1.2 V, and the OTA keeps at least 8 uA of that for the clock drivers and the bootstrap circuits.
 
-Against commit c5c8810, before the port exits and the screened rows, the gain, ota_cm_error and the supply are unchanged, ota_phase_margin fell by about 0.9 deg at every corner (worst 58.7 deg at ff_cold, was 59.7), and ota_cm_phase_margin is worst at 75.7 deg at ff_hot (was 72.8) but fell at the cold corners, from 105.2 deg to 87.0 deg at ss_cold and from 110.0 deg to 88.6 deg at ff_cold. With the exits alone (`signoff run signoff/nss_mdac.toml` on the working tree that became commit 007df1e) ota_cm_phase_margin was worst at 65.4 deg at ff_hot.
+Against the CI run of commit b77caee, before the reset gate, the gain, ota_cm_error and the supply are unchanged, ota_phase_margin fell by 0.7 deg to 0.8 deg (worst 57.9 deg at ff_cold, was 58.7), and ota_cm_phase_margin moved by less than 1.7 deg (worst 75.2 deg at ff_hot, was 75.7). The gate and the O1N and O1P tracks that run on to it add 14 fF and 22 fF of wiring to the first-stage outputs (Wiring capacitance, above).
 
 ### Settling at the slow end
 
@@ -105,6 +105,7 @@ The schematic gives nearly the same differential figures (`signoff sim signoff/n
 - The first stage's output common mode couples through the driver, CF and the summing nodes into the tail. At frequencies well below the clock this path is stronger than the load's own output conductance, which is why the loop bench holds the summing-node common mode below about 110 kHz, as the reset does in the MDAC (benches/ota/README.md).
 - The bypass caps are 100 fF each. The review's rule of about twice the sense-node capacitance would ask for more once the resistor body (about 146 fF per resistor in the kit's rhigh model, as gatra.sizing.cm_loops reads it, spread along the body) is counted. The CM margin is held by its row instead.
 - The differential nets have equal routed lengths but not equal capacitance (table above), because their neighbours in the channel differ.
+- The reset gate's pins lie side by side at the right end of the load row, so O1N and O1P do not mirror each other there, and O1P carries 3.8 fF more wiring than O1N. The gate's exits fit only beyond the long tracks at the right end of the channel, and the O1 tracks run on to it.
 - The shields cover the input columns on Metal4 only. The Metal5 tracks of other nets still cross over each column between the pair and the INP and INN tracks, and INN's column crosses INP's own gate track on Metal3 right above its pin, where no plate fits.
 - The pair's substrate is tied only through the substrate under the n-well ring, because the double ring puts the n-well ring inside the substrate ring.
 - doc/sizing.md holds gm1 against eq. 7 of the reference paper with the stage's whole 600 fF load, read as if the OTA were one stage. That check fails at ss_hot with 1.7 uA (0.83 of the bound), at ss_hot with 2 uA (0.94) and at ff_hot (0.997), where with the 320 fF load of the 50 fF stage it failed only at ss_hot with 1.7 uA. In the Miller OTA gm1 charges Cc, and against that bound gm1 has 1.52 times the need at ss_hot with 1.7 uA. The loop crossing and the step above are what the settling row will see, and the MDAC's settling bench holds it.
