@@ -6,6 +6,7 @@ The first-stage PMOS loads take their gates from the R1 midpoint (cms1). The sec
 the trim current Icm, sets the NMOS load gates through a diode (vcmfb). A small rppd in series with
 each common-mode loop (rs1, rs2) lets the loop bench read the loop's branch current. The cascode gate
 (casn) is a diode above the tail node, so the pair's drain-source voltage tracks the input common mode.
+A transmission gate (reset) shorts the first-stage outputs while RESET is high.
 """
 import klayout.db as db
 
@@ -79,9 +80,9 @@ DEVICES = {
     "cb2b": (caps.mim, dict(width=BYPASS, length=BYPASS), dict(PLUS="CMS2", MINUS="OUTN")),
     "cc_a": (caps.mim, MILLER, dict(PLUS="O1N", MINUS="OUTP")),
     "cc_b": (caps.mim, MILLER, dict(PLUS="O1P", MINUS="OUTN")),
-    # The outputs are held in the MDAC's reset while the Miller caps still carry the residue, and the
-    # first stage alone would take microseconds to forget it. Shorting O1N to O1P clears that state
-    # before the summing nodes are released.
+    # The MDAC's reset pins the outputs while the Miller caps still hold the last residue, and the first
+    # stage does not let that go within the phase. Shorting O1N to O1P clears it before the summing
+    # nodes are released.
     "reset": (switches.transmission_gate, dict(nwidth="1u", pwidth="2u", length="0.13u", fingers=1),
               dict(A="O1N", B="O1P", ON="RESET", OFF="RESETB", VDD="VDD", VSS="VSS")),
 }
