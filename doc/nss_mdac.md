@@ -238,8 +238,10 @@ The gain of each path in the same run (post.log of each gain run):
 The held periods of CB2 set the row at every corner, about 1.1 points below those of CB1. In the
 extracted netlist the waiting CB1's bottom plates couple 5.78 fF to OUTP and 6.87 fF to OUTN, and the
 waiting CB2's less than 1.7 fF. A waiting CB floats beside the summing node through the amplify phase,
-so that coupling adds to CF while CB2 delivers and CB1 waits. We take this to be the cause, but have not
-tried the stage without those couplings. Just before P1E falls in the held periods of the gain deck at
+so that coupling adds to CF while CB2 delivers and CB1 waits. With the four couplings of CB1 and CB2 to
+the outputs deleted from the extracted netlist of the same tree, the gain deck at tt (run with ngspice
+alone) read 3.9929 for the held periods of CB2 and 3.9905 for CB1, so those couplings account for the
+difference. Just before P1E falls in the held periods of the gain deck at
 tt, XP − XN is 0.001 mV and CF holds 0.004 mV (that deck with the summing nodes written out, run with
 ngspice alone on the netlist of the same tree), so the reset carries nothing of the last residue into
 the next.
@@ -314,8 +316,9 @@ settling bench reads.
 - The output common mode meets our row with only 4.7 mV of margin at ff_cold, and the cause of the ff
   corners' 24 mV to 25 mV is not found (Figures).
 - The gain row keeps 0.17 points of margin at ff_hot. The held periods of CB2 set it at every corner,
-  about 1.1 points below CB1, which we put down to the waiting CB1's coupling to the outputs without
-  having tried the stage without it (Figures).
+  about 1.1 points below CB1, because the waiting CB1's bottom plates couple 5.8 fF and 6.9 fF to the
+  outputs (Figures). We have not found where those couplings lie. In each array CB1's units sit beside
+  CF's, and CB2's do not.
 - bootstrap_device_voltage reads 1.544 V at ss_cold (a sense device's gate to bulk, 1.4 ns after P1
   rises), against 1.413 V in the CI run of commit b77caee, before the OTA's reset gate. The P1_K line
   now also carries that gate and its wire, 53.5 fF of wiring against 48.1 fF in the extracted netlist of
