@@ -330,8 +330,8 @@ settling bench reads.
   inverted can lie past the instant, so the figure can read up to about 0.09 V low
   (benches/nss_mdac/README.md).
 - The gain bench measures codes 3, 4 and 5 only, and CB2 only with the held input.
-- A settling run on the extracted MDAC takes about 4 minutes and a gain run about 4 minutes, and
-  building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
+- A settling run on the extracted MDAC takes about 4 minutes and a gain run about 4 minutes (the CI
+  run of commit f87a0de, doc/ci_budget.md), and building the MDAC takes 6.5 minutes, so CI does not fit 60 minutes on two cores (doc/ci_budget.md).
 - The summing nodes leave the OTA on TopMetal1 straps over its upper rows, which have no shield.
 - The bootstrapped switch's boosted gate runs 24.7 um of wire inside the cell, and we have not measured
   its coupling to IN and OUT.

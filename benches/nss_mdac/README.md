@@ -93,4 +93,4 @@ device_vmax_v is the least stable figure. The check in gatra/checks/waveforms.py
 
 ## Running
 
-`signoff sim signoff/nss_mdac.toml settling --corner tt --samples 0` runs the bench on the extracted MDAC, and `--schematic` runs it on the schematic; the same holds for gain. On the extracted MDAC a settling run and a gain run take about four minutes each on an idle core. A post script can also run alone on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
+`signoff sim signoff/nss_mdac.toml settling --corner tt --samples 0` runs the bench on the extracted MDAC, and `--schematic` runs it on the schematic; the same holds for gain. On the extracted MDAC a settling run took 230 s to 266 s and a gain run 208 s to 264 s in the CI run of commit f87a0de, one run a core (doc/ci_budget.md). A post script can also run alone on a run folder: `.venv/bin/python benches/nss_mdac/settling.py build/signoff/.../spec/settling/tt`.
